@@ -1,0 +1,66 @@
+* klovco calibration from enable, whole circuit at transistor level
+.include ../cells/klovco.spice
+
+.param thr_offset=0
+.param vdd=1.2
+.param enable_at=10n
+.param stop_at=460n
+.param kick_at=36n
+* 3 to 5 uA for 20 ps, drawn from the run's seed
+.param kick_amp={4u + 1u*unif(0, 1)}
+
+* supplies and references
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.2
+iref iref 0 50u
+vdet_source vdet_far 0 0.6
+rdet vdet_far vdet 1k
+vthr_source vthr_far 0 {0.75 + thr_offset}
+rthr vthr_far vthr 1k
+vctrl_source vctrl_far 0 0.6
+rctrl vctrl_far vctrl 1k
+
+* clock and control, 50 ohm sources with 20 ps edges
+vclk clk_far 0 pulse(0 {vdd} 5n 20p 20p 4.98n 10n)
+rclk clk_far clk 50
+vrst rst_far 0 pwl(0 0 7n 0 7.05n {vdd})
+rrst rst_far rst_n 50
+ven en_far 0 pwl(0 0 {enable_at} 0 {enable_at + 50p} {vdd})
+ren en_far en 50
+
+* middle band
+vband0 band0_far 0 0
+vband1 band1_far 0 0
+vband2 band2_far 0 {vdd}
+rband0 band0_far band0 50
+rband1 band1_far band1 50
+rband2 band2_far band2 50
+
+* one-shot start-up kick into one tank node
+ikick 0 xdut.tankp pwl(0 0 {kick_at} 0 {kick_at + 5p} {kick_amp} {kick_at + 25p} {kick_amp} {kick_at + 30p} 0)
+
+xdut vdd 0 vctrl band0 band1 band2 iref vdet vthr clk rst_n en outp outn
++ code0 code1 code2 code3 code4 done fail klovco
+
+* loads: 50 fF per output side, test pins into 5 fF
+xloadp outp 0 cap_cmim w=5.77u l=5.77u
+xloadn outn 0 cap_cmim w=5.77u l=5.77u
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+ccode3 code3 0 5f
+ccode4 code4 0 5f
+cdone done 0 5f
+cfail fail 0 5f
+
+.tran 2p {stop_at} 0 2p
+.meas tran supply_current avg i(vsupply) from=420n to=460n
+.meas tran power_mw param='-supply_current*vdd*1e3'
+
+.control
+save v(xdut.tankp) v(xdut.tankn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(fail) i(vsupply)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.txt v(xdut.tankp) v(xdut.tankn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(fail)
+.endc

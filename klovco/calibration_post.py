@@ -1,0 +1,52 @@
+"""Figures of a calibration run"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from klovco import measure
+
+ENABLE_AT = 10e-9
+WINDOW = (0.4, 0.8)
+
+
+def code_at_end(table, vdd):
+    """The tail code on the test pins over the last nanosecond, which must not move."""
+    late = table["time"] >= table["time"][-1] - 1e-9
+    bits = []
+    for bit in range(5):
+        levels = table[f"v(code{bit})"][late]
+        if np.any(np.abs(levels - vdd / 2) < 0.3 * vdd):
+            raise measure.MeasureError(f"code{bit} is not at a logic level at the end of the run")
+        bits.append(int(levels.mean() > vdd / 2))
+    return sum(bit << weight for weight, bit in enumerate(bits))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    table = measure.read_wrdata(folder / "calibration.txt")
+    time = table["time"]
+    difference = table["v(xdut.tankp)"] - table["v(xdut.tankn)"]
+
+    # Print the swing envelope sparsely as progress
+    times, amplitudes = measure.cycle_amplitudes(time, difference)
+    for at in np.arange(50e-9, time[-1], 50e-9):
+        index = min(np.searchsorted(times, at), len(times) - 1)
+        print(f"at {at * 1e9:.0f} ns swing {amplitudes[index]:.3f} V", file=sys.stderr)
+
+    print(f"swing_v = {measure.swing(time, difference, time[-1] - 20e-9, time[-1]):.5g}")
+    print(f"code = {code_at_end(table, vdd)}")
+    print(f"done_level = {table['v(done)'][-1] / vdd:.3g}")
+    print(f"fail_level = {table['v(fail)'][-1] / vdd:.3g}")
+    try:
+        settled = measure.settle_time(times, amplitudes, *WINDOW)
+        print(f"settle_ns = {(settled - ENABLE_AT) * 1e9:.5g}")
+    except measure.MeasureError as error:
+        print(f"the swing never settles in the window: {error}")
+
+
+if __name__ == "__main__":
+    main()

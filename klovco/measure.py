@@ -1,0 +1,147 @@
+"""Frequency and swing from ngspice waveforms"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The waveform can't give the figure asked for."""
+
+
+def read_wrdata(path):
+    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames, keyed by name."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the header does not start with time (wr_vecnames and wr_singlescale unset?)")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, not {len(names)} (truncated file?)")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line[:60]!r}") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+
+    # Refuse time that steps back, as a file joined from two runs would
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise on every row")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def _window(time, values, start, stop):
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasureError("time and values differ in shape")
+    chosen = (time >= start) & (time <= stop)
+    return time[chosen], values[chosen]
+
+
+def rising_crossings(time, values, level=0.0):
+    """Times where values cross level going up, interpolated between samples."""
+    time, values = np.asarray(time, float), np.asarray(values, float) - level
+    below, above = values[:-1] < 0, values[1:] >= 0
+    index = np.nonzero(below & above)[0]
+    share = -values[index] / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def cycle_frequencies(time, values):
+    """(mid times, Hz) of each whole cycle between rising zero crossings."""
+    edges = rising_crossings(time, values)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two rising zero crossings: no oscillation")
+    return (edges[1:] + edges[:-1]) / 2, 1.0 / np.diff(edges)
+
+
+def frequency(time, values, start, stop):
+    """Mean frequency in the window, from its first to its last rising zero crossing."""
+    edges = rising_crossings(*_window(time, values, start, stop))
+    if len(edges) < 3:
+        raise MeasureError(f"fewer than three rising zero crossings between {start:g} and {stop:g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def cycle_amplitudes(time, values):
+    """(mid times, peak) of each whole cycle: half the cycle's peak-to-peak."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    edges = np.searchsorted(time, rising_crossings(time, values))
+    if len(edges) < 2:
+        raise MeasureError("fewer than two rising zero crossings: no oscillation")
+    middles, peaks = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        part = values[first:last + 1]
+        middles.append((time[first] + time[last]) / 2)
+        peaks.append((part.max() - part.min()) / 2)
+    return np.array(middles), np.array(peaks)
+
+
+def swing(time, values, start, stop):
+    """Mean differential peak swing of the whole cycles in the window."""
+    times, peaks = cycle_amplitudes(*_window(time, values, start, stop))
+    if len(peaks) < 2:
+        raise MeasureError(f"fewer than two whole cycles between {start:g} and {stop:g} s")
+    return float(peaks.mean())
+
+
+def settle_time(times, amplitudes, low, high):
+    """When the amplitude last entered [low, high] and stayed there to the end."""
+    times, amplitudes = np.asarray(times, float), np.asarray(amplitudes, float)
+    if not len(times):
+        raise MeasureError("no cycles to judge settling on")
+    outside = np.nonzero((amplitudes < low) | (amplitudes > high))[0]
+    if not len(outside):
+        return float(times[0])
+    if outside[-1] == len(times) - 1:
+        raise MeasureError(f"the amplitude ends at {amplitudes[-1]:.4g}, outside {low:g} to {high:g}")
+    return float(times[outside[-1] + 1])
+
+
+def tuning_gain(vctrl, freq, smoothing=0.05):
+    """(mean, peak) magnitude of df/dvctrl in Hz/V over the control's range.
+
+    The peak is taken from a local straight-line fit over a window of smoothing volts, which spans many
+    cycles, so one cycle's jitter does not read as gain."""
+    vctrl, freq = np.asarray(vctrl, float), np.asarray(freq, float)
+    if vctrl.shape != freq.shape or len(vctrl) < 8:
+        raise MeasureError("too few cycles for a tuning gain")
+    order = np.argsort(vctrl)
+    vctrl, freq = vctrl[order], freq[order]
+    span = vctrl[-1] - vctrl[0]
+    if span <= 2 * smoothing:
+        raise MeasureError(f"the control moved only {span:.3g} V")
+
+    # Take the ends' frequencies from fits over one window each
+    def level(at):
+        near = np.abs(vctrl - at) <= smoothing / 2
+        if near.sum() < 3:
+            raise MeasureError(f"too few cycles near {at:.3g} V")
+        slope, offset = np.polyfit(vctrl[near] - at, freq[near], 1)
+        return offset
+
+    low_end, high_end = vctrl[0] + smoothing / 2, vctrl[-1] - smoothing / 2
+    mean = abs(level(high_end) - level(low_end)) / (high_end - low_end)
+    slopes = []
+    for centre in np.arange(low_end, high_end + 1e-12, smoothing / 4):
+        near = np.abs(vctrl - centre) <= smoothing / 2
+        if near.sum() >= 3:
+            slopes.append(abs(np.polyfit(vctrl[near] - centre, freq[near], 1)[0]))
+    if not slopes:
+        raise MeasureError("no window held enough cycles for a slope")
+    peak = max(slopes)
+    if not (math.isfinite(mean) and math.isfinite(peak)):
+        raise MeasureError("the tuning gain is not finite")
+    return float(mean), float(peak)
