@@ -4,7 +4,6 @@
 .param thr_offset=0
 .param vdd=1.2
 .param enable_at=10n
-.param stop_at=460n
 .param kick_at=36n
 * 3 to 5 uA for 20 ps, drawn from the run's seed
 .param kick_amp={4u + 1u*unif(0, 1)}
@@ -53,14 +52,21 @@ ccode4 code4 0 5f
 cdone done 0 5f
 cfail fail 0 5f
 
-.tran 2p {stop_at} 0 2p
-.meas tran supply_current avg i(vsupply) from=420n to=460n
-.meas tran power_mw param='-supply_current*vdd*1e3'
-
 .control
 save v(xdut.tankp) v(xdut.tankn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(fail) i(vsupply)
-run
+save v(vdd) v(xdut.xcore.tail) @n.xdut.xcore.xunit0.nsg13_lv_pmos[vdss] @n.xdut.xcore.xunit1.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xunit2.nsg13_lv_pmos[vdss] @n.xdut.xcore.xunit3.nsg13_lv_pmos[vdss] @n.xdut.xcore.xunit4.nsg13_lv_pmos[vdss]
+* Restore the analog truncation tolerance, which the event-driven devices lower to 1
+set xtrtol=7
+* Keep the analysis here alone, since a .tran line as well makes batch mode run it twice
+tran 2p 460n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata calibration.txt v(xdut.tankp) v(xdut.tankn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(fail)
+let tail_vsd = v(vdd) - v(xdut.xcore.tail)
+let vdsat0 = @n.xdut.xcore.xunit0.nsg13_lv_pmos[vdss]
+let vdsat1 = @n.xdut.xcore.xunit1.nsg13_lv_pmos[vdss]
+let vdsat2 = @n.xdut.xcore.xunit2.nsg13_lv_pmos[vdss]
+let vdsat3 = @n.xdut.xcore.xunit3.nsg13_lv_pmos[vdss]
+let vdsat4 = @n.xdut.xcore.xunit4.nsg13_lv_pmos[vdss]
+wrdata calibration.txt i(vsupply) v(xdut.tankp) v(xdut.tankn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(fail) tail_vsd vdsat0 vdsat1 vdsat2 vdsat3 vdsat4
 .endc

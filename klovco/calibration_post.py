@@ -24,6 +24,20 @@ def code_at_end(table, vdd):
     return sum(bit << weight for weight, bit in enumerate(bits))
 
 
+def power(table, vdd, last=40e-9):
+    """Mean supply power over the last 40 ns, weighted by time."""
+    late = table["time"] >= table["time"][-1] - last
+    time, current = table["time"][late], table["i(vsupply)"][late]
+    return float(-vdd * np.trapezoid(current, time) / (time[-1] - time[0]))
+
+
+def tail_margin(table, code):
+    """Least tail Vsd over the last 10 ns, less the Vdsat of the largest unit that is on."""
+    late = table["time"] >= table["time"][-1] - 10e-9
+    unit = code.bit_length() - 1
+    return float(table["tail_vsd"][late].min() - np.abs(table[f"vdsat{unit}"][late]).mean())
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -37,8 +51,12 @@ def main():
         index = min(np.searchsorted(times, at), len(times) - 1)
         print(f"at {at * 1e9:.0f} ns swing {amplitudes[index]:.3f} V", file=sys.stderr)
 
+    code = code_at_end(table, vdd)
     print(f"swing_v = {measure.swing(time, difference, time[-1] - 20e-9, time[-1]):.5g}")
-    print(f"code = {code_at_end(table, vdd)}")
+    print(f"code = {code}")
+    if code:
+        print(f"tail_margin_mv = {tail_margin(table, code) * 1e3:.4g}")
+    print(f"power_mw = {power(table, vdd) * 1e3:.4g}")
     print(f"done_level = {table['v(done)'][-1] / vdd:.3g}")
     print(f"fail_level = {table['v(fail)'][-1] / vdd:.3g}")
     try:

@@ -10,7 +10,9 @@ class MeasureError(Exception):
 
 
 def read_wrdata(path):
-    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames, keyed by name."""
+    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames, keyed by name.
+
+    The first column is the scale, time or frequency."""
     try:
         with open(path) as stream:
             lines = stream.read().split("\n")
@@ -21,8 +23,8 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: no data rows")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: the header does not start with time (wr_vecnames and wr_singlescale unset?)")
+    if not names or names[0] not in ("time", "frequency"):
+        raise MeasureError(f"{path}: the header does not start with time or frequency (wr_vecnames and wr_singlescale unset?)")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -36,10 +38,46 @@ def read_wrdata(path):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
 
-    # Refuse time that steps back, as a file joined from two runs would
+    # Refuse a scale that steps back, as a file joined from two runs would
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not rise on every row")
+        raise MeasureError(f"{path}: {names[0]} does not rise on every row")
     return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def read_raw(path):
+    """Vectors of a real-valued ngspice raw file written with filetype=ascii, keyed by name."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no Variables section")
+    if header.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags {header.get('Flags')!r}, only real plots are read")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no count of variables or points") from None
+    names = [line.split()[1] for line in lines[number + 1:number + 1 + count]]
+    if len(names) != count or lines[number + 1 + count].strip() != "Values:":
+        raise MeasureError(f"{path}: the Variables section does not hold {count} names")
+    words = " ".join(lines[number + 2 + count:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} values, not {points * (count + 1)} (truncated file?)")
+    try:
+        table = np.array(words, float).reshape(points, count + 1)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise MeasureError(f"{path}: the points are not numbered in order")
+    return {name: table[:, column + 1] for column, name in enumerate(names)}
 
 
 def _window(time, values, start, stop):

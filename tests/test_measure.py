@@ -122,3 +122,46 @@ def test_wrdata_without_header_fails(tmp_path):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+RAW = """Title: noise probe
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise_r1\tvoltage-density
+\t2\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+09
+\t2.0e-09
+\t3.0e-09
+ 1\t2.0e+09
+\t4.0e-09
+\t5.0e-09
+"""
+
+
+def test_raw_file_is_read_by_name(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    table = measure.read_raw(path)
+    assert list(table) == ["frequency", "onoise_r1", "onoise_spectrum"]
+    assert table["frequency"][1] == 2e9
+    assert table["onoise_r1"][1] == 4e-9 and table["onoise_spectrum"][0] == 3e-9
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW[:-12])
+    with pytest.raises(measure.MeasureError, match="truncated"):
+        measure.read_raw(path)
+
+
+def test_complex_raw_file_is_refused(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace("Flags: real", "Flags: complex"))
+    with pytest.raises(measure.MeasureError, match="real"):
+        measure.read_raw(path)

@@ -1,0 +1,73 @@
+"""Buffer swing at 12.4 GHz, driven by the core"""
+
+import os
+import random
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from klovco import core_bench, measure, ngspice  # noqa: E402
+
+TARGET = 12.4e9
+TANK_SWING = 0.4
+RAMP_CODE = 16
+ACCURACY = 20e6
+
+
+def control_for(settings, generator):
+    """The first band, from the top, that reaches the target, and the control that gives it there."""
+    for band in range(core_bench.BANDS):
+        control, frequency, _ = core_bench.ramp_run(settings, generator, band, RAMP_CODE)
+        ngspice.progress(f"band {band}: {frequency.min() / 1e9:.3f} to {frequency.max() / 1e9:.3f} GHz")
+        if frequency.max() < TARGET:
+            raise measure.MeasureError(f"band {band} tops out at {frequency.max() / 1e9:.3f} GHz, under the target")
+        if frequency.min() <= TARGET:
+            # Smooth over 25 cycles, then take the first control that falls to the target
+            smooth = np.convolve(frequency, np.ones(25) / 25, mode="valid")
+            levels = np.convolve(control, np.ones(25) / 25, mode="valid")
+            at = int(np.argmax(smooth <= TARGET))
+            near = np.abs(levels - levels[at]) <= 0.05
+            slope = np.polyfit(levels[near], smooth[near], 1)[0]
+            return band, float(levels[at]), float(slope)
+    raise measure.MeasureError("no band reaches down to the target")
+
+
+def main():
+    settings = ngspice.environment()
+    generator = random.Random(settings["seed"])
+    ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, seed {settings['seed']}")
+
+    # Find band and control for the target frequency
+    band, control, slope = control_for(settings, generator)
+    ngspice.progress(f"band {band} at {control:.3f} V, {slope / 1e9:.2f} GHz/V")
+
+    # Trim the tail to the least code that gives the tank swing
+    final, _ = core_bench.sar_trim(settings, generator, band, control, TANK_SWING)
+    code = final - 1
+
+    # Measure the buffer at that point
+    vectors = {"output": "v(outp) - v(outn)"}
+    data, frequency, tank = core_bench.steady_run(settings, generator, band, control, code, vectors=vectors)
+
+    # Correct the control once for the frequency pulled by the trimmed code's swing
+    if abs(frequency - TARGET) > ACCURACY:
+        control = min(max(control + (TARGET - frequency) / slope, 0.2), 1.0)
+        ngspice.progress(f"at {frequency / 1e9:.3f} GHz, control moved to {control:.3f} V")
+        data, frequency, tank = core_bench.steady_run(settings, generator, band, control, code, vectors=vectors)
+    stop = data["time"][-1]
+    output = measure.swing(data["time"], data["output"], stop - 2e-9, stop)
+    print(f"band = {band}")
+    print(f"control_v = {control:.4f}")
+    print(f"code = {code}")
+    print(f"frequency_ghz = {frequency / 1e9:.4f}")
+    print(f"tank_swing_v = {tank:.4f}")
+    print(f"swing_mv = {output * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.NgspiceError, measure.MeasureError) as error:
+        ngspice.progress(f"failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,72 @@
+* klovco threshold offset: detector, replica and comparator at rest
+.include ../cells/bias.spice
+.include ../cells/peak_detector.spice
+.include ../cells/comparator.spice
+
+.param settle=100n
+.param ramp_start=-25m
+.param ramp_stop=25m
+.param ramp_time=1.25u
+.param stop_at={settle + ramp_time}
+
+* supply and reference current
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.2
+iref iref 0 50u
+
+* core at rest, all tail units off
+* The lines short both tank nodes to vss at DC, and the core holds the iref
+* master that every mirror copies.
+xcore vdd 0 tankp tankn vctrl iref tail0 tail1 tail2 tail3 tail4 band0 band1 band2 vco_core
+xlinep tankp 0 tline
+xlinen tankn 0 tline
+vctrl_source vctrl_far 0 0.6
+rctrl vctrl_far vctrl 1k
+
+* core switch drive, every code low
+xtaildrive0 tail0 vdd vdd 0 sg13g2_inv_1
+xtaildrive1 tail1 vdd vdd 0 sg13g2_inv_1
+xtaildrive2 tail2 vdd vdd 0 sg13g2_inv_1
+xtaildrive3 tail3 vdd vdd 0 sg13g2_inv_1
+xtaildrive4 tail4 vdd vdd 0 sg13g2_inv_1
+xbanddrive0 band0 vdd vdd 0 sg13g2_inv_1
+xbanddrive1 band1 vdd vdd 0 sg13g2_inv_1
+xbanddrive2 band2 vdd vdd 0 sg13g2_inv_1
+
+* detector bias, 1 kohm sources
+vdet_source vdet_far 0 0.6
+rdet vdet_far vdet 1k
+
+* threshold ramp against vdet
+* 50 mV over 1.25 us, 0.4 mV a clock cycle, so the hold nodes and the 5 ns
+* gate bias filter lag by less than 0.2 mV
+vthr_source vthr_far 0 pwl(0 {0.6 + ramp_start} {settle} {0.6 + ramp_start} {stop_at} {0.6 + ramp_stop})
+rthr vthr_far vthr 1k
+
+* clock, 100 MHz, 50 ohm source with 50 ps edges
+vclk clk_far 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+rclk clk_far clk 50
+
+* blocks
+xbias vdd 0 iref nbias bias
+xdetector vdd 0 tankp tankn vdet vthr nbias det ref peak_detector
+xcomparator vdd 0 det ref clk out comparator
+
+* wiring between blocks, estimated
+cwiredet det 0 2f
+cwireref ref 0 2f
+cwireout out 0 3f
+cwirenbias nbias 0 20f
+
+* load: one kit cell input
+xload outload out vdd 0 sg13g2_inv_1
+
+.tran 20p {stop_at} 0 1n
+
+* trip: first low output after the settling time
+* The output moves once a cycle, so the figure is high by up to 0.4 mV.
+.meas tran trip_time when v(out)={vdd/2} fall=1 td={settle}
+.meas tran offset_mv param='(ramp_start + (trip_time - settle)*(ramp_stop - ramp_start)/ramp_time)*1e3'
+
+.save v(out) v(vthr) v(vdet) v(det) v(ref)
+.end

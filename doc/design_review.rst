@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below is a failing case that the review showed, with its fix and
+the bench or run that covers it. A second reading of the plan added the cases
+S1 and S2. Serious findings come first. No limit was eased for any of them.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A band bank of 95 fF in 3 bits steps 254 to 320 MHz, so at the slow
+       corner's +10 % cap_cmim a die can have no band that covers 11.8 to
+       12.4 GHz.
+     - serious
+     - Band LSB of 8 fF per side (56 fF in all) and 42 fF of varactor swing
+       per side, so a band step stays under 230 MHz.
+     - tuning bench at every corner, rows tuning_low and tuning_high, design
+       figure band_step_mhz
+   * - R2
+     - Band 0 of the old bank reaches a mean Kvco of 1.57 to 1.74 GHz/V and a
+       peak up to 3.5 GHz/V at ff_cold.
+     - serious
+     - Smaller bank, and each varactor bank split into halves with offset
+       C-V transitions. The tuning bench runs at the code that calibration
+       picks.
+     - rows kvco_mean and kvco_peak, every band and corner
+   * - R3
+     - With the oscillator starting at 0.6 of the trip code and a trip code
+       of 7, the margin code lands the swing at 0.83 to 0.88 V.
+     - serious
+     - DAC LSB of 60 uA so the trip code is 10 or more, start-up at no more
+       than 0.4 of the trip code, and the window judged on the simulated
+       swing-versus-code table.
+     - row calibrated_swing at every corner, design figures trip_code and
+       start_code of the tuning bench
+   * - R4
+     - One replica follower on the sink of two runs at twice their current
+       density, so the trip falls to 0.36 V of swing at the -20 mV shift.
+     - serious
+     - The replica copies the detector exactly, with two followers, the same
+       sink and the same hold capacitor, gates at vthr.
+     - row comparator_offset
+   * - R5
+     - Holding the tail node's DC headroom at ss_cold needs a pair of 60 to
+       115 um, which loads each tank node with 140 to 280 fF.
+     - serious
+     - The pair is sized from the load budget (20 um) and the calibration
+       bench prints the tail's margin over Vdsat with the swing on.
+     - calibration bench at ss_cold (design figure tail_margin_mv), row
+       tuning_high
+   * - R6
+     - A 20 mV shift on vthr reaches the comparator as 15 to 17 mV through
+       the follower's gain.
+     - minor
+     - The offset row is referred to vthr and measured on detector, replica
+       and comparator together.
+     - row comparator_offset
+   * - R7
+     - A symmetric deck may never start, or start late and lose the 0.2 V end
+       of the control ramp.
+     - minor
+     - A seeded one-shot kick in every oscillating bench, and vctrl held
+       10 ns at 0.2 V before the ramp. No bench uses trnoise.
+     - tuning and calibration benches
+   * - R8
+     - The margin code wrapped from 31 to 0, and a comparator stuck at pass
+       ended at code 2 with done and no fail.
+     - minor
+     - The margin code saturates at 31, and fail rises when code 31 does not
+       clear or code 1 already clears.
+     - logic test bench (stuck high, stuck low, trip at 31)
+   * - R9
+     - CI time closes only at 1 ms a time step.
+     - minor
+     - Each bench has a time limit, the maximum step is 2 ps and the kick is
+       one-shot. One calibration run is timed.
+     - the timings in the README
+   * - R10
+     - The plan stated a tank Q of 8 against Rp omega C0 of 6.
+     - minor
+     - No change. The phase-slope Q counts the energy stored in the line and
+       is the one meant.
+     - noise bench, which prints the Q it uses
+   * - R11
+     - The detector's output sits at 0.15 to 0.45 V over corners, below what
+       an NMOS-input StrongARM accepts.
+     - minor
+     - PMOS input pair.
+     - rows calibrated_swing and comparator_offset at every corner
+   * - S1
+     - Tuning gain and coverage were judged only at the nominal swing. A die
+       whose comparator offset moves its calibrated swing to 0.48 V sees a
+       sharper varactor curve, and at ff_cold band 0's peak gain can pass
+       2.5 GHz/V while every row passes.
+     - serious
+     - The tuning bench trims the tail for the threshold moved by -20 mV and
+       by +20 mV and reports the worse coverage and gain of the two.
+     - rows tuning_low, tuning_high, kvco_mean and kvco_peak
+   * - S2
+     - The plan left open what a falling en does. One reading returns the
+       tail code to 0 and stops the local oscillator in use, another leaves
+       a trial code with the swing outside the window.
+     - serious
+     - Reset clears the tail code. A rising en starts a search that always
+       completes, and a low en afterwards keeps the final code, done and
+       fail.
+     - logic test bench (en falling during a search, en low after done,
+       reset)

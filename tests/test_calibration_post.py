@@ -1,0 +1,40 @@
+"""Tests of the calibration run's figures"""
+
+import numpy as np
+import pytest
+
+from klovco import calibration_post, measure
+
+
+def table(code=21, vdd=1.2, stop=460e-9):
+    time = np.linspace(0, stop, 4601)
+    columns = {"time": time, "i(vsupply)": np.where(time > 420e-9, -5e-3, -2e-3)}
+    for bit in range(5):
+        columns[f"v(code{bit})"] = np.full_like(time, vdd * ((code >> bit) & 1))
+    columns["tail_vsd"] = 0.35 + 0.05 * np.sin(2 * np.pi * 1e9 * time)
+    for unit in range(5):
+        columns[f"vdsat{unit}"] = np.full_like(time, -0.1 - 0.01 * unit)
+    return columns
+
+
+def test_code_is_read_bit_by_bit():
+    for code in (1, 16, 21, 30):
+        assert calibration_post.code_at_end(table(code), 1.2) == code
+
+
+def test_code_between_levels_fails():
+    columns = table(21)
+    columns["v(code2)"][-5:] = 0.6
+    with pytest.raises(measure.MeasureError):
+        calibration_post.code_at_end(columns, 1.2)
+
+
+def test_power_is_the_late_mean_times_supply():
+    assert calibration_post.power(table(), 1.2) == pytest.approx(6e-3, rel=0.01)
+    assert calibration_post.power(table(), 1.08) == pytest.approx(5.4e-3, rel=0.01)
+
+
+def test_tail_margin_takes_the_trough_less_the_top_unit():
+    # Code 21 has unit 4 on, code 3 has unit 1 on as its largest
+    assert calibration_post.tail_margin(table(21), 21) == pytest.approx(0.30 - 0.14, abs=3e-3)
+    assert calibration_post.tail_margin(table(3), 3) == pytest.approx(0.30 - 0.11, abs=3e-3)

@@ -1,0 +1,103 @@
+# klovco
+
+klovco is a self-calibrating 12 GHz voltage-controlled oscillator on IHP
+SG13G2, built from sg13_lv devices, cap_cmim, rppd and rhigh. It is the local
+oscillator of a short-range Doppler motion-sensor receiver. A PMOS
+cross-coupled pair drives two shorted 50 ohm lines, one per drain. Inversion-mode
+PMOS varactors and a 3-bit band bank tune it over 11.8 to 12.4 GHz. After
+enable, a successive-approximation state machine searches the 5-bit tail
+current DAC for the smallest code whose swing clears a threshold, adds one
+code, and so leaves every die with a differential peak swing inside 0.4 to
+0.8 V.
+
+```
+            vdd
+             |
+      +--[tail DAC, 5 bit]<--- iref
+      |       ^ tail code
+   [PMOS pair]-----------------+
+   |         |                 |
+ tankp     tankn        [calibration logic]<-- clk, rst_n, en
+   |  [varactors]<-- vctrl     ^ cmp
+   |  [band bank]<-- band[2:0] |
+   |         |                 |
+ [line]   [line]   [peak detector]->[StrongARM]<-[replica]<- vthr
+   |         |        ^   ^ vdet
+  gnd       gnd    tankp, tankn ---> [buffer] ---> outp, outn (50 fF each)
+```
+
+## Results
+
+RESULTS
+
+## Running it
+
+You need the tools that the machine image carries (ngspice 45, Icarus
+Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`) and the project's sign-off
+command `signoff`. Only a `signoff run` whose last line says `SIGNOFF PASS`
+signs the IP off. `SIGNOFF OPEN` means that every failing item is on the open
+list in `signoff/pending`.
+
+To run the whole circuit at the typical corner, from enable through
+calibration:
+
+    make typical
+
+To run what CI runs (the logic build, `signoff run` on every configuration in
+`signoff/`, the logic's test bench and the tests of the measurement code):
+
+    make ci
+
+`bash .ci/run` installs the packages first and then calls `make ci`.
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `cells/`. The top level,
+`cells/klovco.spice`, only wires the blocks and the logic together, and the
+benches include it.
+
+| Block | Cell | Contents |
+|---|---|---|
+| Core | `vco_core` | PMOS pair, 5-bit PMOS tail DAC with its mirror, varactor banks, 3-bit band bank with NMOS switches |
+| Line | `tline` | 50 ohm lumped ladder, 12 sections, 12.1 ps, Q of 12 at 12 GHz, far end shorted |
+| Peak detector | `peak_detector` | two AC-coupled NMOS followers on one hold node, and an exact replica with its gates at vthr |
+| Comparator | `comparator` | PMOS-input StrongARM latch with an SR latch, clocked by clk |
+| Buffer | `buffer` | AC-coupled NMOS pair, rppd loads, NMOS tail |
+| Bias | `bias` | NMOS bias for the detector and buffer sinks, mirrored from iref |
+| Calibration logic | `rtl/klovco_cal.sv` | synchroniser, SAR state machine, margin code, fail flag |
+| Logic drive | `cells/klovco_logic.spice` | the logic in ngspice through d_cosim with Icarus, and kit inverters to the tail switches |
+
+The line is the one ideal element of the IP. It stands for a coplanar line
+outside the drawn core, and its ladder's cut-off lies above 300 GHz, so it
+follows a real line well past the third harmonic. Everything else is kit
+devices, with estimated wire loads on the nets between blocks.
+
+## Pins
+
+| Pin | Direction | Range | Use |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | single supply |
+| vctrl | analog in | 0.2 to 1.0 V | varactor control |
+| band0 to band2 | digital in | | band code, higher codes tune lower |
+| iref | analog in | 50 uA sunk | reference for the tail DAC and every bias |
+| vdet | analog in | about 0.6 V | gate bias of the two detector followers |
+| vthr | analog in | vdet + 0.15 V | gate bias of the two replica followers |
+| clk | digital in | 100 MHz | calibration clock and comparator strobe |
+| rst_n | digital in | | asynchronous reset, clears the tail code |
+| en | digital in | | a rising edge starts a search |
+| outp, outn | analog out | | buffer outputs, 50 fF load each |
+| code0 to code4, done, fail | digital out | | calibration result, for test |
+
+## Calibration
+
+Reset clears the tail code, so the oscillator is off. A rising en starts a
+search, which always runs to its end even if en falls during it. A low en
+afterwards keeps the final code, done and fail, so the oscillator keeps
+running in use. One search takes 22 clock cycles after the synchronised
+enable, 210 ns at 100 MHz. fail rises when code 31 does not clear the
+threshold or code 1 already does.
+
+## Documents
+
+- `doc/design_review.rst` has the review's cases and what covers each.
+- `doc/failures.rst` has each design failure met, with its cause and fix.
