@@ -34,7 +34,7 @@ test: test-logic test-python
 
 # Run the whole circuit's calibration at the typical corner
 typical: logic
-	signoff sim signoff/klovco.toml calibration --corner tt
+	signoff sim signoff/klovco.toml calibration --corner tt --at thr_offset=0
 
 # Sign off every configuration, then show what stays open
 signoff: logic

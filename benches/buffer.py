@@ -66,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.NgspiceError, measure.MeasureError) as error:
-        ngspice.progress(f"failed: {error}")
-        sys.exit(1)
+    ngspice.bench_main(main)

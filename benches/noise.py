@@ -79,7 +79,7 @@ def main():
     ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, seed {settings['seed']}")
 
     # Calibrate the tail as the logic does, then run the tank there
-    code, _ = core_bench.sar_trim(settings, generator, BAND, CONTROL, core_bench.trip_swing())
+    code, _ = core_bench.sar_trim(settings, generator, BAND, CONTROL)
     _, carrier, swing = core_bench.steady_run(settings, generator, BAND, CONTROL, code)
 
     # Tank with the tail off, then noise at the calibrated bias
@@ -101,8 +101,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.NgspiceError, measure.MeasureError) as error:
-        ngspice.progress(f"failed: {error}")
-        sys.exit(1)
+    ngspice.bench_main(main)

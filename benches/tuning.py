@@ -7,132 +7,30 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from klovco import measure, ngspice  # noqa: E402
+from klovco import core_bench, measure, ngspice  # noqa: E402
+from klovco.core_bench import BANDS, CODES, THRESHOLD, circuit, transient, window_swing  # noqa: E402
 
 TRIM_BAND = 4
 TRIM_CONTROL = 0.6
-THRESHOLD = 0.15
-DETECTOR_GAIN = 0.3
 THRESHOLD_SHIFTS = {"lower_threshold": -0.02, "upper_threshold": 0.02}
 START_SWING = 0.05
-CODES = 32
-BANDS = 8
 
 CONTROL_LOW, CONTROL_HIGH = 0.2, 1.0
 HOLD = 10e-9
 RAMP = 40e-9
 END_HOLD = 2e-9
-EDGE = 50e-12
 
 # Frequency range that a band must cover, from the specification
 COVER_LOW, COVER_HIGH = 11.8e9, 12.4e9
 
 
-def trip_swing(shift):
-    """Differential peak swing at which the comparator trips, for a threshold moved by shift."""
-    return (THRESHOLD + shift) / DETECTOR_GAIN
-
-
 def dwell(code):
-    # Dwell longest near start-up, where the tank grows slowly from its kick, and 8 ns above it,
-    # where the mirror gate recovers from a bit that turns on
-    return 12e-9 if 8 <= code <= 20 else 4e-9 if code < 8 else 8e-9
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
-def digital_source(name, vdd, schedule):
-    """PWL points of a logic input that takes the given (time, level) values with real edges."""
-    points, level = [(0.0, vdd * schedule[0][1])], schedule[0][1]
-    for time, value in schedule[1:]:
-        if value != level:
-            points += [(time, vdd * level), (time + EDGE, vdd * value)]
-            level = value
-    return f"v{name} {name}_source 0 {pwl(points)}"
-
-
-def circuit(settings, tail_schedules, band, control_points, kicks):
-    """Core, lines, loads and sources; tail_schedules holds one (time, level) list per bit."""
-    vdd = settings["vdd"]
-    lines = [ngspice.includes(settings, standard_cells=True), ""]
-
-    lines += ["* supplies and references",
-              f"vsupply vdd_source 0 {vdd}",
-              "rsupply vdd_source vdd 0.2",
-              "iref iref 0 50u",
-              "vdet_source vdet_source 0 0.6",
-              "rdet vdet_source vdet 1k",
-              f"vthr_source vthr_source 0 {0.6 + THRESHOLD}",
-              "rthr vthr_source vthr 1k",
-              f"vcontrol vctrl_source 0 {pwl(control_points)}",
-              "rcontrol vctrl_source vctrl 1k", ""]
-
-    # Drive each logic input through one kit inverter, so the sources carry the inverted level
-    lines.append("* tail and band inputs, 50 ohm sources into kit inverters")
-    for bit, schedule in enumerate(tail_schedules):
-        inverted = [(time, 1 - level) for time, level in schedule]
-        lines += [digital_source(f"tail{bit}", vdd, inverted),
-                  f"rtail{bit} tail{bit}_source tailb{bit} 50",
-                  f"xtaildrive{bit} tail{bit} tailb{bit} vdd 0 sg13g2_inv_1"]
-    for bit in range(3):
-        lines += [digital_source(f"band{bit}", vdd, [(0.0, 1 - ((band >> bit) & 1))]),
-                  f"rband{bit} band{bit}_source bandb{bit} 50",
-                  f"xbanddrive{bit} band{bit} bandb{bit} vdd 0 sg13g2_inv_2"]
-
-    lines += ["", "* oscillator",
-              "xcore vdd 0 tankp tankn vctrl iref tail0 tail1 tail2 tail3 tail4 band0 band1 band2 vco_core",
-              "xlinep tankp 0 tline",
-              "xlinen tankn 0 tline", "",
-              "* loads on the tank: detector and buffer, with their bias",
-              "xbias vdd 0 iref nbias bias",
-              "xdetector vdd 0 tankp tankn vdet vthr nbias det ref peak_detector",
-              "xbuffer vdd 0 tankp tankn outp outn nbias buffer",
-              "* 5.7 um square, 50 fF per buffer output",
-              "xoutloadp outp 0 cap_cmim w=5.7u l=5.7u",
-              "xoutloadn outn 0 cap_cmim w=5.7u l=5.7u", ""]
-
-    # Kick one tank node with seeded 20 ps pulses
-    points = [(0.0, 0.0)]
-    for time, amplitude in kicks:
-        points += [(time, 0.0), (time + 5e-12, amplitude), (time + 25e-12, amplitude), (time + 30e-12, 0.0)]
-    lines += ["* start-up kick", f"ikick 0 tankp {pwl(points)}"]
-    return "\n".join(lines)
-
-
-def transient(name, body, stop):
-    deck = "\n".join([
-        f"* klovco tuning, {name}",
-        body,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(tankp) v(tankn) v(vctrl) v(xcore.tail)",
-        f"tran 2p {stop:.6g} 0 2p",
-        "let differential = v(tankp) - v(tankn)",
-        "let control = v(vctrl)",
-        "let tail = v(xcore.tail)",
-        f"wrdata {name}.txt differential control tail",
-        ".endc",
-        ".end"])
-    path, = ngspice.run(name, deck, outputs=[f"{name}.txt"])
-    return measure.read_wrdata(path)
-
-
-def window_swing(time, values, start, stop):
-    """Swing in the window; half the peak-to-peak where the tank does not oscillate."""
-    try:
-        return measure.swing(time, values, start, stop)
-    except measure.MeasureError:
-        chosen = (time >= start) & (time <= stop)
-        if chosen.sum() < 2:
-            raise
-        return float((values[chosen].max() - values[chosen].min()) / 2)
+    # Give codes near start-up time to grow from one kick
+    return 12e-9 if 2 <= code <= 20 else 8e-9
 
 
 def trim(settings, generator):
-    """Step the tail code 0 to 31 at the trim band and return the swing of each code."""
+    """Step the tail code 0 to 31 at the trim band; return each code's swing and detector margin."""
     starts, time = [], 0.0
     for code in range(CODES):
         starts.append(time)
@@ -146,32 +44,29 @@ def trim(settings, generator):
              for code, start in enumerate(starts)]
     body = circuit(settings, schedules, TRIM_BAND, [(0.0, TRIM_CONTROL), (stop, TRIM_CONTROL)], kicks)
     ngspice.progress(f"trim: codes 0 to {CODES - 1} at band {TRIM_BAND}, vctrl {TRIM_CONTROL} V, {stop * 1e9:.0f} ns")
-    data = transient("trim", body, stop)
+    data = transient("trim", body, stop, {"detector": "v(det) - v(ref)"})
 
-    swings, tail = [], []
+    swings, margins, tail = [], [], []
     for code, start in enumerate(starts):
         end = start + dwell(code)
+        late = (data["time"] >= end - 2e-9) & (data["time"] <= end)
         swings.append(window_swing(data["time"], data["differential"], end - 2e-9, end - 50e-12))
-        chosen = (data["time"] >= end - 2e-9) & (data["time"] <= end)
-        tail.append(float(data["tail"][chosen].mean()))
-        ngspice.progress(f"trim: code {code:2d} swing {swings[-1]:.3f} V, tail node {tail[-1]:.3f} V")
-    return swings, tail
+        margins.append(float(data["detector"][late].mean()))
+        tail.append(float(data["tail"][late].mean()))
+        ngspice.progress(f"trim: code {code:2d} swing {swings[-1]:.3f} V, detector over replica "
+                         f"{margins[-1] * 1e3:+.1f} mV, tail node {tail[-1]:.3f} V")
+    return swings, margins, tail
 
 
-def codes_from_table(swings):
-    """Start code, and trip and final codes for each threshold shift."""
+def codes_from_table(swings, margins):
+    """Start code, and the trip code at the nominal threshold."""
     oscillating = [code for code in range(CODES) if all(swing >= START_SWING for swing in swings[code:])]
     if not oscillating:
         raise measure.MeasureError("the tank does not oscillate at code 31")
-    result = {"start_code": oscillating[0]}
-    for name, shift in [("trip_code", 0.0)] + [(f"trip_code_{key}", value) for key, value in THRESHOLD_SHIFTS.items()]:
-        reached = [code for code in range(CODES) if swings[code] >= trip_swing(shift)]
-        if not reached:
-            raise measure.MeasureError(f"no code reaches the trip swing of {trip_swing(shift):.3f} V")
-        result[name] = reached[0]
-    for key in THRESHOLD_SHIFTS:
-        result[f"final_code_{key}"] = min(result[f"trip_code_{key}"] + 1, CODES - 1)
-    return result
+    cleared = [code for code in range(CODES) if margins[code] > 0]
+    if not cleared:
+        raise measure.MeasureError("no code lifts the detector above its replica")
+    return {"start_code": oscillating[0], "trip_code": cleared[0]}
 
 
 def tuning_run(settings, generator, band, code):
@@ -222,11 +117,16 @@ def main():
     generator = random.Random(settings["seed"])
     ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, seed {settings['seed']}")
 
-    # Trim the tail code as calibration would
-    swings, tail = trim(settings, generator)
-    codes = codes_from_table(swings)
+    # Tabulate swing against code
+    swings, margins, tail = trim(settings, generator)
+    codes = codes_from_table(swings, margins)
     for code, swing in enumerate(swings):
         print(f"swing_code{code}_v = {swing:.4f}")
+
+    # Trim the tail as calibration would, with the threshold moved both ways
+    for key, shift in THRESHOLD_SHIFTS.items():
+        codes[f"final_code_{key}"], _ = core_bench.sar_trim(settings, generator, TRIM_BAND, TRIM_CONTROL,
+                                                             threshold=THRESHOLD + shift)
     for name, value in codes.items():
         print(f"{name} = {value}")
     highest = max(codes[f"final_code_{key}"] for key in THRESHOLD_SHIFTS)
@@ -265,8 +165,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.NgspiceError, measure.MeasureError) as error:
-        ngspice.progress(f"failed: {error}")
-        sys.exit(1)
+    ngspice.bench_main(main)

@@ -2,7 +2,7 @@
 * It stands for the coplanar line outside the drawn core: 12 sections, delay 12.1 ps,
 * constant series resistance for Q = 12 at 12 GHz, far end shorted to vss.
 * Section values: L = 50 ohm * 12.1 ps / 12, C = 12.1 ps / 50 ohm / 12, R = 2 pi 12 GHz L / 12.
-* The open end and the shorted end each carry half a section's capacitance.
+* The open end carries half a section's capacitance, and the far end's half is shorted out.
 
 .subckt tline line vss
 c0 line vss 10.083f

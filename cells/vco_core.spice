@@ -16,8 +16,8 @@ xmasterdecap vdd iref vdd vdd sg13_lv_pmos w=32u l=4u ng=8
 
 * tail DAC, unit 3.6 um / 0.25 um, 60 uA
 * 0.25 um keeps the gate area small: bit 4 draws 0.15 pC from the reference and lifts the mirror gate
-* by 35 mV for a few ns
-* 3.6 um keeps the units saturated down to 0.35 V across them, the tail's headroom at ss_cold
+* by 35 mV, which decays in about 6 ns
+* 3.6 um: Vdsat 0.26 V at ss_cold, under the 0.40 V that the tail keeps there at the final code
 xunit0 tail gate0 vdd vdd sg13_lv_pmos w=3.6u l=0.25u ng=1
 xunit1 tail gate1 vdd vdd sg13_lv_pmos w=7.2u l=0.25u ng=2
 xunit2 tail gate2 vdd vdd sg13_lv_pmos w=14.4u l=0.25u ng=4

@@ -39,9 +39,10 @@ Findings
      - With the oscillator starting at 0.6 of the trip code and a trip code
        of 7, the margin code lands the swing at 0.83 to 0.88 V.
      - serious
-     - DAC LSB of 60 uA so the trip code is 10 or more, start-up at no more
-       than 0.4 of the trip code, and the window judged on the simulated
-       swing-versus-code table.
+     - DAC LSB of 60 uA so the trip code is 10 or more, and the window judged
+       on the simulated swing-versus-code table. The first cut starts at 0.73
+       to 0.83 of the trip code, not 0.4, and stays in the window because its
+       trip codes are 15 to 21.
      - row calibrated_swing at every corner, design figures trip_code and
        start_code of the tuning bench
    * - R4
@@ -55,8 +56,9 @@ Findings
      - Holding the tail node's DC headroom at ss_cold needs a pair of 60 to
        115 um, which loads each tank node with 140 to 280 fF.
      - serious
-     - The pair is sized from the load budget (20 um) and the calibration
-       bench prints the tail's margin over Vdsat with the swing on.
+     - The pair is sized from the load budget (24 um in the first cut) and
+       the calibration bench prints the tail's margin over Vdsat with the
+       swing on.
      - calibration bench at ss_cold (design figure tail_margin_mv), row
        tuning_high
    * - R6

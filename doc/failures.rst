@@ -3,6 +3,41 @@ Design failures
 
 Each failure met while the first cut was designed, with its cause and fix.
 
+Core and line
+-------------
+
+Varactor halves offset by gate length
+   Gate lengths of 0.2 and 1.0 um moved the C-V transition by only about
+   50 mV, which left a peak-to-mean tuning gain near 2.1 at 0.25 V of tank
+   amplitude. The upper half is now coupled to the tank through a cap_cmim
+   with its gates held at 0.3 of the supply, and the ratio is 1.25 to 1.47.
+
+Turning a bit on stopped the tank
+   With 0.5 um DAC units and 0.5 pF on the mirror gate, turning bit 4 on
+   lifted the gate so far that the tank stopped at code 16 after it had
+   started at 15. Units of 0.25 um and a 2 pF MOS capacitor on the mirror
+   gate cut the step to about 35 mV.
+
+One kick did not start every code
+   In the tuning bench's step through the codes, one kick had died out long
+   before a code could start the tank. The step kicks the tank once per code.
+
+Real loads lowered the bands
+   Replacing a 25 fF estimate by the real buffer and detector lowered the
+   bands by 0.47 GHz and moved start-up from code 7 to 15. The pair and the
+   band switches were sized again with the real loads.
+
+Band 7 did not start at ss_hot
+   With 7 um band switches (Q near 13) and a 20 um pair, band 7 did not start
+   within 10 ns at the trimmed code. Switches of 10 um for each 8 fF and a
+   24 um pair fixed it.
+
+Start-up at 0.4 of the trip code, not met
+   The start code is 0.73 to 0.83 of the trip code. Reaching 0.4 needs a gm/Id
+   of at least 15 at start-up, which would take a pair about five times
+   wider than the line and the load budget can carry. The swing window holds
+   on the simulated swing-versus-code table all the same.
+
 Peak detector and comparator
 ----------------------------
 

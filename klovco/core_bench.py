@@ -1,5 +1,7 @@
 """Core with its lines and loads, for command benches"""
 
+import re
+
 import numpy as np
 
 from klovco import measure, ngspice
@@ -8,13 +10,6 @@ CODES = 32
 BANDS = 8
 EDGE = 50e-12
 THRESHOLD = 0.15
-DETECTOR_GAIN = 0.3
-
-
-def trip_swing(shift=0.0):
-    """Differential peak swing at which the comparator trips, for a threshold moved by shift."""
-    return (THRESHOLD + shift) / DETECTOR_GAIN
-
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
@@ -103,7 +98,6 @@ def transient(name, body, stop, vectors=()):
 
 
 def _nodes(expression):
-    import re
     return re.findall(r"[vi]\([^)]*\)", expression)
 
 
@@ -118,19 +112,25 @@ def window_swing(time, values, start, stop):
         return float((values[chosen].max() - values[chosen].min()) / 2)
 
 
-def sar_trim(settings, generator, band, control, swing_to_clear, dwell=20e-9):
+def sar_trim(settings, generator, band, control, swing_to_clear=None, threshold=THRESHOLD, dwell=20e-9):
     """Search the tail code as the calibration logic does, one short run a trial.
 
-    Returns the final code (the smallest code that clears, plus one, at most 31) and the swing of
-    each trial."""
+    A trial clears where the detector's hold node ends above its replica's, with the replica's gates
+    at vdet + threshold, or where given, where the tank's swing reaches swing_to_clear. Returns the
+    final code (the smallest code that clears, plus one, at most 31) and the swing of each trial."""
     largest_short, trials = 0, {}
+    vectors = {"detector": "v(det) - v(ref)"}
     for bit in reversed(range(5)):
         trial = largest_short | (1 << bit)
         kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
-        body = circuit(settings, constant_code(trial), band, [(0.0, control), (dwell, control)], kicks)
-        data = transient(f"trial_code{trial}", body, dwell)
+        body = circuit(settings, constant_code(trial), band, [(0.0, control), (dwell, control)], kicks, threshold)
+        data = transient(f"trial_code{trial}", body, dwell, vectors)
         trials[trial] = window_swing(data["time"], data["differential"], dwell - 2e-9, dwell)
-        cleared = trials[trial] >= swing_to_clear
+        if swing_to_clear is None:
+            late = data["time"] >= dwell - 2e-9
+            cleared = data["detector"][late].mean() > 0
+        else:
+            cleared = trials[trial] >= swing_to_clear
         ngspice.progress(f"trim: code {trial:2d} swing {trials[trial]:.3f} V, {'clears' if cleared else 'short'}")
         if not cleared:
             largest_short = trial

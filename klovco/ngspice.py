@@ -28,6 +28,16 @@ def progress(message):
     print(f"{os.path.basename(sys.argv[0])}: {message}", file=sys.stderr, flush=True)
 
 
+def bench_main(function):
+    """Run a command bench, and exit non-zero where a simulation or a measurement failed."""
+    from klovco import measure
+    try:
+        function()
+    except (NgspiceError, measure.MeasureError) as error:
+        progress(f"failed: {error}")
+        sys.exit(1)
+
+
 def environment():
     """The corner's settings that signoff passes to a command bench."""
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
@@ -68,6 +78,7 @@ def run(name, deck, outputs=(), folder=None):
 
     Returns the paths of outputs (file names in the run folder). Raises NgspiceError on a
     non-zero exit, an error or failed measure in the log, or a missing or empty output."""
+    # Write the deck and clear old outputs
     folder = folder or environment()["dir"]
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder)
@@ -80,6 +91,7 @@ def run(name, deck, outputs=(), folder=None):
     with open(deck_path, "w") as stream:
         stream.write(deck if deck.endswith("\n") else deck + "\n")
 
+    # Run ngspice and keep its log
     progress(f"{name}: ngspice started")
     started = time.time()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -90,6 +102,7 @@ def run(name, deck, outputs=(), folder=None):
     progress(f"{name}: ngspice done in {time.time() - started:.0f} s, "
              f"{os.times().children_user:.0f} s of ngspice CPU so far")
 
+    # Check the exit, the log and the outputs
     if result.returncode != 0:
         raise NgspiceError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
     for line in (result.stdout + result.stderr).splitlines():

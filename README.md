@@ -28,7 +28,54 @@ code, and so leaves every die with a differential peak swing inside 0.4 to
 
 ## Results
 
-RESULTS
+Every figure below comes from one `signoff run signoff/klovco.toml` on the
+commit that holds this table, the run that CI makes (27.6 minutes on 8 cores,
+176 CPU minutes). Each block was simulated from its schematic netlist in
+`cells/`, with estimated wire loads. No block is drawn yet, so no figure comes
+from an extracted layout, and no figure comes from the model, which is not
+built yet. The calibration rows ran with the logic in d_cosim at each corner
+and threshold shift.
+
+| Row | Limit | Worst result | Where | Status |
+|---|---|---|---|---|
+| tuning_low | at most 11.8 GHz | 11.689 GHz | tt | met, schematic |
+| tuning_high | at least 12.4 GHz | 12.502 GHz | ss_hot | met, schematic |
+| kvco_mean | 0.5 to 1.6 GHz/V | 1.03 to 1.32 GHz/V | every band and corner | met, schematic |
+| kvco_peak | at most 2.5 GHz/V | 1.93 GHz/V | ss_cold | met, schematic |
+| typical_swing | 0.4 to 0.8 V | 0.611 V | tt | met, schematic |
+| calibrated_swing | 0.4 to 0.8 V | 0.503 to 0.662 V | ss_cold at -20 mV, ss_hot at +20 mV | met, schematic |
+| calibration_time | at most 400 ns | 220.5 ns | ss_cold at -20 mV | met, schematic |
+| comparator_offset | within 20 mV | -9.0 to +10.3 mV (mean and 3 sigma, 30 samples) | tt | met, schematic |
+| power | at most 17 mW | 6.51 mW | tt | met, schematic |
+| buffer_swing | at least 300 mV | 344.9 mV | ss_cold | met, schematic |
+| phase_noise (stretch) | at most -100 dBc/Hz | -103.7 dBc/Hz, Leeson estimate | tt | met, schematic |
+| model_agreement | at most 1 % | | | open, no model yet |
+| logic_failures, logic_checks, reset_unknowns | | | | open, no logic bench yet |
+| flow_violations, setup_slack, hold_slack | | | | open, no flow script yet |
+
+The same run gives these design figures. The tuning bench trims the tail
+twice with the real detector and replica, with the threshold moved by -20 mV
+and by +20 mV, and its final codes equal the codes that the whole circuit's
+calibration reached at every corner.
+
+| Corner | Start code | Trip code | Final codes at -20 / +20 mV | Covering band | Largest band step | Tail margin over Vdsat |
+|---|---|---|---|---|---|---|
+| tt | 13 | 19 | 18 / 21 | 2 | 115 MHz | 267 mV |
+| ss_cold | 12 | 18 | 17 / 20 | 3 | 136 MHz | 110 mV |
+| ss_hot | 15 | 21 | 20 / 23 | 3 | 132 MHz | 61 mV |
+| ff_cold | 11 | 17 | 17 / 19 | 2 | 99 MHz | 471 mV |
+
+The noise bench reports a phase-slope Q of 8.5, a differential tank
+resistance of 787 ohm and a noise factor of 2.24 at the calibrated code. Its
+figure is a Leeson estimate from .noise with thermal noise only. ngspice has
+no periodic noise analysis, so flicker upconversion and tail noise near twice
+the carrier are left out.
+
+One calibration run at tt, 450 ns from enable with the logic in d_cosim, took
+10 minutes 52 seconds on one thread (`make typical`). A tuning run takes
+about 18 CPU minutes and an offset sample about 35 CPU seconds.
+
+The items that stay open are listed in `signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -42,6 +89,9 @@ To run the whole circuit at the typical corner, from enable through
 calibration:
 
     make typical
+
+It runs `signoff sim` on the calibration bench at tt with the nominal
+threshold and prints the swing, the code, the settling time and the power.
 
 To run what CI runs (the logic build, `signoff run` on every configuration in
 `signoff/`, the logic's test bench and the tests of the measurement code):
