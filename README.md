@@ -29,8 +29,9 @@ code, and so leaves every die with a differential peak swing inside 0.4 to
 ## Results
 
 Every figure below comes from one `signoff run signoff/klovco.toml` on the
-commit that holds this table, the run that CI makes (27.6 minutes on 8 cores,
-176 CPU minutes). Each block was simulated from its schematic netlist in
+schematics, benches and logic of this commit, the run that CI makes. A whole
+`.ci/run` in a fresh clone then printed the same table. It took 24 minutes
+32 seconds on 8 cores (159 CPU minutes), nearly all of it in `signoff run`. Each block was simulated from its schematic netlist in
 `cells/`, with estimated wire loads. No block is drawn yet, so no figure comes
 from an extracted layout, and no figure comes from the model, which is not
 built yet. The calibration rows ran with the logic in d_cosim at each corner
