@@ -5,6 +5,7 @@
 + code0 code1 code2 code3 code4 done fail
 
 * band drive
+* inv_1 takes the pin's load off the bench, inv_2 drives the 10 to 40 um band switches
 xbandin0 bandb0 band0 vdd vss sg13g2_inv_1
 xbandin1 bandb1 band1 vdd vss sg13g2_inv_1
 xbandin2 bandb2 band2 vdd vss sg13g2_inv_1

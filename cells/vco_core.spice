@@ -27,6 +27,8 @@ xunit4 tail gate4 vdd vdd sg13_lv_pmos w=57.6u l=0.25u ng=16
 * DAC gate switches, bit 0
 * Each gate goes to the mirror bias through a transmission gate, or to vdd through a pull-up,
 * so no switch sits in series with the tail current.
+* 0.6 / 0.4 um local inverter and 1 um switches: the least that drive the small unit gates of
+* bits 0 to 2, so they add little charge to the mirror gate
 xinvp0 tailb0 tail0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn0 tailb0 tail0 vss vss sg13_lv_nmos w=0.4u l=0.13u
 xpassn0 iref tail0 gate0 vss sg13_lv_nmos w=1u l=0.13u

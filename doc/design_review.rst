@@ -42,7 +42,8 @@ Findings
      - DAC LSB of 60 uA so the trip code is 10 or more, and the window judged
        on the simulated swing-versus-code table. The first cut starts at 0.73
        to 0.83 of the trip code, not 0.4, and stays in the window because its
-       trip codes are 15 to 21.
+       trip codes are 17 to 21 (tuning bench in the sign-off run whose
+       results the README lists).
      - row calibrated_swing at every corner, design figures trip_code and
        start_code of the tuning bench
    * - R4

@@ -97,6 +97,13 @@ Transient run twice
    bench lost its co-simulation inputs and doubled the CPU time. Benches with
    a control section name the analysis there alone.
 
+Power measure lost
+   The calibration deck computed its power with a .meas param line. ngspice
+   evaluated the measures a second time at the end of the batch run, where
+   the param line failed, so the power row had no value at every corner. The
+   post script now takes the power from the saved supply current, weighted
+   by time over the last 40 ns.
+
 Trial too short near start-up
    A search trial of 10 ns read code 16 as short of the threshold at tt,
    because the tank had not grown from its kick by then. Trials in the
