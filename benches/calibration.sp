@@ -59,7 +59,8 @@ save @n.xdut.xcore.xunit2.nsg13_lv_pmos[vdss] @n.xdut.xcore.xunit3.nsg13_lv_pmos
 * Restore the analog truncation tolerance, which the event-driven devices lower to 1
 set xtrtol=7
 * Keep the analysis here alone, since a .tran line as well makes batch mode run it twice
-tran 2p 460n 0 2p
+* Stop 70 ns after done: the swing and power are taken over the last 20 and 40 ns
+tran 2p 300n 0 2p
 set wr_singlescale
 set wr_vecnames
 let tail_vsd = v(vdd) - v(xdut.xcore.tail)

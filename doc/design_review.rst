@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below is a failing case that the review showed, with its fix and
 the bench or run that covers it. A second reading of the plan added the cases
-S1 and S2. Serious findings come first. No limit was eased for any of them.
+S1 and S2, and a review of the first cut added A1 to A6. Serious findings come
+first. No limit was eased for any of them.
 
 Findings
 --------
@@ -120,3 +121,62 @@ Findings
        fail.
      - logic test bench (en falling during a search, en low after done,
        reset)
+   * - A1
+     - Every MOS device of the first cut runs the kit's quasi-static default
+       (rfmode=0), which leaves the inversion-mode varactors lossless. One
+       first-cut varactor (5.75 um / 0.5 um, 5 fingers) reads a Q above 1,000
+       at 12 GHz that way and 1.8 to 2.8 with rfmode=1, and with rfmode=1 on
+       the varactors alone the tank does not reach the threshold at code 31
+       at tt.
+     - serious
+     - Open. A redesign with rfmode=1 on the pair, varactors, band switches,
+       detector followers and buffer pair was simulated but has not replaced
+       the first cut. Its varactors use gate lengths of 0.15 and 0.18 um with
+       fingers near 2.5 um, which gives the banks a Q of 7.5 to 10.6 at
+       12 GHz. The tail unit had to grow to 90 uA because the real tank's
+       resistance is about 500 ohm differential. With the kit's
+       non-quasi-static model the benches cost about 7.4 CPU seconds per
+       simulated nanosecond, so the present bench plan needs about 1,100 CPU
+       minutes, far over CI's budget. The benches must be cut down before the
+       redesign can land.
+     - every row, once the redesign lands
+   * - A2
+     - Calibration and the tuning bench's trims run only in band 4, while a
+       die calibrates in the band that covers it, so the other bands' Kvco and
+       coverage are judged at a swing that no die in those bands has.
+     - serious
+     - Open. The tuning bench still trims in band 4 alone.
+     - tuning bench, row calibrated_swing
+   * - A3
+     - Capacitance-only extraction leaves out the tank path's series
+       resistance. Each ohm in series acts as about 4.3 kohm in parallel.
+     - minor
+     - Open, since the core is not drawn yet. The tank nets are to be drawn on
+       wide thick metal with via arrays, and the remaining resistance
+       estimated here.
+     - start and trip codes on the extracted core
+   * - A4
+     - The AC-coupled upper varactor half has its gates on 20 kohm of rhigh,
+       whose noise alone gives -93 to -99 dBc/Hz at 1 MHz, and the divider
+       pushes the frequency with the supply.
+     - minor
+     - Open. The redesign puts both halves' gates on the tank. With the
+       calibrated swing (code 20 of 90 uA at tt) its peak Kvco was 2.14 to
+       2.35 GHz/V in bands 1 to 7, and 3.7 to 4.3 GHz/V at code 16, where
+       the tank barely oscillates and no longer smooths the C-V curve.
+     - noise bench, row kvco_peak
+   * - A5
+     - The covering band is 2 at tt and 3 at the slow corners, which leaves
+       about 12 fF of room at ff_cold for the extracted wiring.
+     - minor
+     - Open. The redesign covers in band 4 at tt (12.533 to 11.768 GHz at
+       code 20), but at ss_hot only band 0 reaches 12.4 GHz, so the bank
+       needs more range before the corners close.
+     - tuning bench's covering band at every corner
+   * - A6
+     - calibration.settle_ns counted only to the swing's last entry into the
+       window, while trials kept moving the code and the swing until done.
+     - minor
+     - Fixed. The figure counts to the later of done and the swing's last
+       entry.
+     - row calibration_time, and the post script's tests

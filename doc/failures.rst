@@ -38,6 +38,54 @@ Start-up at 0.4 of the trip code, not met
    wider than the line and the load budget can carry. The swing window holds
    on the simulated swing-versus-code table all the same.
 
+Tank with the kit's non-quasi-static model
+------------------------------------------
+
+The failures below come from exploratory runs of a redesign with rfmode=1 on
+every device of the tank's path. Its netlists have not replaced the first cut.
+
+Lossless varactors
+   The first cut ran the kit's default rfmode=0, which has no channel, gate
+   or well resistance, so its 0.5 um varactors read a Q above 1,000 at
+   12 GHz. With rfmode=1 they read 1.8 to 2.8 and the tank did not reach the
+   threshold at code 31 at tt. Gate lengths of 0.15 and 0.18 um give a Q of
+   15 to 24 and 8 to 16 for one 10 um device, with a C-V ratio of 1.6 and 1.8.
+
+Short varactor fingers lost Q
+   More fingers of the same width lowered Q with rfmode=1. A 10 um device of
+   0.18 um read Q of 7.7 to 15.9 with 5 fingers and 5.2 to 11.5 with 20,
+   while a single 10 um finger lost to gate resistance (4.0 to 8.2). Fingers
+   of 2 to 2.5 um give the best Q.
+
+Buffer input too lossy
+   With rfmode=1 the buffer's 24 um input pair took 33 fF and about 900 ohm
+   of parallel loss from each tank node, more than any other load. A 12 um
+   pair takes 18 fF and about 2 kohm.
+
+Band centre too low
+   With a 20 um pair, 16 um buffer pair and the first cut's band switches,
+   band 0 covered 12.53 to 11.69 GHz at tt and band 3 stopped at 12.21 GHz.
+   A 16 um pair, a 12 um buffer pair and band switches at 60 % (6, 12 and
+   24 um) freed about 15 fF, and band 4 then covered at tt.
+
+Start code near the top of the DAC
+   With 60 uA units the real tank started near code 22 and cleared 0.5 V
+   only near code 28 at tt. Units of 90 uA (5.4 um / 0.25 um) bring the trip
+   near code 19.
+
+Peak Kvco at small swing
+   With both varactor halves' gates on the tank, the peak Kvco is 2.1 to
+   2.4 GHz/V at the calibrated swing but 3.7 to 4.3 GHz/V at code 16, where
+   the swing is too small to smooth the C-V curve.
+
+Sign-off too slow with the non-quasi-static model
+   A 52 ns tuning ramp took 383 CPU seconds with rfmode=1 (7.4 s a
+   nanosecond). A looser reltol of 1e-3 halved it but moved the band edges
+   by 55 MHz, and a maximum step of 4 ps instead of 2 ps saved only 7 %. A
+   whole-circuit calibration run at tt did not reach 460 ns within the
+   bench's 25 minutes. At the tuning ramp's rate the present benches need
+   about 1,100 CPU minutes.
+
 Peak detector and comparator
 ----------------------------
 

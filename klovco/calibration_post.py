@@ -24,6 +24,19 @@ def code_at_end(table, vdd):
     return sum(bit << weight for weight, bit in enumerate(bits))
 
 
+def done_time(table, vdd):
+    """When done first rises through half the supply."""
+    edges = measure.rising_crossings(table["time"], table["v(done)"], vdd / 2)
+    if not len(edges):
+        raise measure.MeasureError("done never rises")
+    return float(edges[0])
+
+
+def settled(table, vdd, times, amplitudes):
+    """The later of done and the swing's last entry into the window."""
+    return max(done_time(table, vdd), measure.settle_time(times, amplitudes, *WINDOW))
+
+
 def power(table, vdd, last=40e-9):
     """Mean supply power over the last 40 ns, weighted by time."""
     late = table["time"] >= table["time"][-1] - last
@@ -59,11 +72,11 @@ def main():
     print(f"power_mw = {power(table, vdd) * 1e3:.4g}")
     print(f"done_level = {table['v(done)'][-1] / vdd:.3g}")
     print(f"fail_level = {table['v(fail)'][-1] / vdd:.3g}")
+    # Count to the end of the search too, since trials move the swing until done
     try:
-        settled = measure.settle_time(times, amplitudes, *WINDOW)
-        print(f"settle_ns = {(settled - ENABLE_AT) * 1e9:.5g}")
+        print(f"settle_ns = {(settled(table, vdd, times, amplitudes) - ENABLE_AT) * 1e9:.5g}")
     except measure.MeasureError as error:
-        print(f"the swing never settles in the window: {error}")
+        print(f"no settling time: {error}")
 
 
 if __name__ == "__main__":

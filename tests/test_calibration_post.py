@@ -14,6 +14,7 @@ def table(code=21, vdd=1.2, stop=460e-9):
     columns["tail_vsd"] = 0.35 + 0.05 * np.sin(2 * np.pi * 1e9 * time)
     for unit in range(5):
         columns[f"vdsat{unit}"] = np.full_like(time, -0.1 - 0.01 * unit)
+    columns["v(done)"] = np.where(time > 230e-9, vdd, 0.0)
     return columns
 
 
@@ -38,3 +39,24 @@ def test_tail_margin_takes_the_trough_less_the_top_unit():
     # Code 21 has unit 4 on, code 3 has unit 1 on as its largest
     assert calibration_post.tail_margin(table(21), 21) == pytest.approx(0.30 - 0.14, abs=3e-3)
     assert calibration_post.tail_margin(table(3), 3) == pytest.approx(0.30 - 0.11, abs=3e-3)
+
+
+def test_settling_counts_to_done_when_the_swing_enters_first():
+    columns = table()
+    times = np.linspace(20e-9, 450e-9, 200)
+    amplitudes = np.where(times > 50e-9, 0.6, 0.1)
+    assert calibration_post.settled(columns, 1.2, times, amplitudes) == pytest.approx(230e-9, abs=0.2e-9)
+
+
+def test_settling_counts_to_the_swing_when_done_comes_first():
+    columns = table()
+    times = np.linspace(20e-9, 450e-9, 431)
+    amplitudes = np.where(times > 300e-9, 0.6, 0.9)
+    assert calibration_post.settled(columns, 1.2, times, amplitudes) == pytest.approx(301e-9, abs=1.1e-9)
+
+
+def test_settling_without_done_fails():
+    columns = table()
+    columns["v(done)"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError):
+        calibration_post.settled(columns, 1.2, np.linspace(20e-9, 450e-9, 50), np.full(50, 0.6))
