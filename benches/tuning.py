@@ -3,7 +3,6 @@
 import os
 import random
 import sys
-from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -23,9 +22,6 @@ END_HOLD = 2e-9
 
 # Frequency range that a band must cover, from the specification
 COVER_LOW, COVER_HIGH = 11.8e9, 12.4e9
-
-# Run this many one-thread ngspice runs at once, since one corner's ramps would otherwise set CI's length
-WORKERS = 4
 
 
 def dwell(code):
@@ -73,10 +69,9 @@ def codes_from_table(swings, margins):
     return {"start_code": oscillating[0], "trip_code": cleared[0]}
 
 
-def tuning_run(settings, band, code):
+def tuning_run(settings, generator, band, code):
     """Hold vctrl low, ramp it to the top and return the band's figures."""
     name = f"band{band}_code{code}"
-    generator = random.Random(settings["seed"] * 1000 + band * 32 + code)
     stop = HOLD + RAMP + END_HOLD
     schedules = [[(0.0, (code >> bit) & 1)] for bit in range(5)]
     control = [(0.0, CONTROL_LOW), (HOLD, CONTROL_LOW), (HOLD + RAMP, CONTROL_HIGH), (stop, CONTROL_HIGH)]
@@ -112,14 +107,6 @@ def tuning_run(settings, band, code):
     return figures
 
 
-def threshold_trim(settings, index, shift):
-    """Final code of a search with the threshold moved by shift."""
-    generator = random.Random(settings["seed"] * 1000 + 500 + index)
-    code, _ = core_bench.sar_trim(settings, generator, TRIM_BAND, TRIM_CONTROL, threshold=THRESHOLD + shift,
-                                  name=f"shift{index}")
-    return code
-
-
 def worse_mean(values, low=0.5e9, high=1.6e9):
     # Pick the mean gain nearer to, or further past, either limit of the specification
     return min(values, key=lambda value: min(value - low, high - value))
@@ -130,17 +117,16 @@ def main():
     generator = random.Random(settings["seed"])
     ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, seed {settings['seed']}")
 
-    # Tabulate swing against code, and trim the tail as calibration would with the threshold moved both ways
-    with ProcessPoolExecutor(1 + len(THRESHOLD_SHIFTS)) as pool:
-        table = pool.submit(trim, settings, generator)
-        trims = {key: pool.submit(threshold_trim, settings, index, shift)
-                 for index, (key, shift) in enumerate(THRESHOLD_SHIFTS.items())}
-        swings, margins, tail = table.result()
-        codes = codes_from_table(swings, margins)
-        for key, trim_result in trims.items():
-            codes[f"final_code_{key}"] = trim_result.result()
+    # Tabulate swing against code
+    swings, margins, tail = trim(settings, generator)
+    codes = codes_from_table(swings, margins)
     for code, swing in enumerate(swings):
         print(f"swing_code{code}_v = {swing:.4f}")
+
+    # Trim the tail as calibration would, with the threshold moved both ways
+    for key, shift in THRESHOLD_SHIFTS.items():
+        codes[f"final_code_{key}"], _ = core_bench.sar_trim(settings, generator, TRIM_BAND, TRIM_CONTROL,
+                                                             threshold=THRESHOLD + shift)
     for name, value in codes.items():
         print(f"{name} = {value}")
     highest = max(codes[f"final_code_{key}"] for key in THRESHOLD_SHIFTS)
@@ -149,9 +135,7 @@ def main():
 
     # Ramp vctrl in every band at both final codes
     finals = sorted({codes[f"final_code_{key}"] for key in THRESHOLD_SHIFTS})
-    with ProcessPoolExecutor(WORKERS) as pool:
-        runs = {(band, code): pool.submit(tuning_run, settings, band, code) for band in range(BANDS) for code in finals}
-        results = {key: run.result() for key, run in runs.items()}
+    results = {(band, code): tuning_run(settings, generator, band, code) for band in range(BANDS) for code in finals}
 
     # Keep the worse of the two threshold shifts in every figure
     bands = []

@@ -151,9 +151,14 @@ Findings
      - Capacitance-only extraction leaves out the tank path's series
        resistance. Each ohm in series acts as about 4.3 kohm in parallel.
      - minor
-     - Open, since the core is not drawn yet. The tank nets are to be drawn on
-       wide thick metal with via arrays, and the remaining resistance
-       estimated here.
+     - Open. The redesign's core was drawn in Magic (DRC clean, LVS match,
+       not landed) with its tank nets on a 3 um TopMetal1 trunk and
+       varactor straps of Metal3 to Metal5 in parallel. By the kit's
+       extraction table the varactor path keeps about 0.5 ohm (most of it in
+       the six TopVia1 cuts of each strap), about 2 kohm in parallel, and the
+       pair's 0.43 um drain strap up to 1 ohm. The same extraction gave about
+       60 fF of wiring on each tank node, half of it to vctrl inside the
+       kit's varactor cells, against the 8 fF that the first cut assumed.
      - start and trip codes on the extracted core
    * - A4
      - The AC-coupled upper varactor half has its gates on 20 kohm of rhigh,

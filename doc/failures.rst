@@ -78,6 +78,14 @@ Peak Kvco at small swing
    2.4 GHz/V at the calibrated swing but 3.7 to 4.3 GHz/V at code 16, where
    the swing is too small to smooth the C-V curve.
 
+Tank wiring far above its estimate
+   The drawn redesign extracts about 60 fF of wiring on each tank node,
+   against the first cut's 8 fF estimate. About 30 fF of it lies between
+   the gate and the well contacts inside the kit's varactor cells (12.5 fF
+   for one bare 20-finger cell), 13.5 fF goes to the tail node and 10 fF to
+   vss. At 200 fF of tank capacitance that lowers every band by about
+   1 GHz, so the redesign must give that capacitance back before it lands.
+
 Sign-off too slow with the non-quasi-static model
    A 52 ns tuning ramp took 383 CPU seconds with rfmode=1 (7.4 s a
    nanosecond). A looser reltol of 1e-3 halved it but moved the band edges

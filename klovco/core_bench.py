@@ -112,7 +112,7 @@ def window_swing(time, values, start, stop):
         return float((values[chosen].max() - values[chosen].min()) / 2)
 
 
-def sar_trim(settings, generator, band, control, swing_to_clear=None, threshold=THRESHOLD, dwell=20e-9, name="trial"):
+def sar_trim(settings, generator, band, control, swing_to_clear=None, threshold=THRESHOLD, dwell=20e-9):
     """Search the tail code as the calibration logic does, one short run a trial.
 
     A trial clears where the detector's hold node ends above its replica's, with the replica's gates
@@ -124,7 +124,7 @@ def sar_trim(settings, generator, band, control, swing_to_clear=None, threshold=
         trial = largest_short | (1 << bit)
         kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
         body = circuit(settings, constant_code(trial), band, [(0.0, control), (dwell, control)], kicks, threshold)
-        data = transient(f"{name}_code{trial}", body, dwell, vectors)
+        data = transient(f"trial_code{trial}", body, dwell, vectors)
         trials[trial] = window_swing(data["time"], data["differential"], dwell - 2e-9, dwell)
         if swing_to_clear is None:
             late = data["time"] >= dwell - 2e-9

@@ -28,14 +28,19 @@ code, and so leaves every die with a differential peak swing inside 0.4 to
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/klovco.toml` on the
-schematics, benches and logic of this commit, the run that CI makes. A whole
-`.ci/run` in a fresh clone then printed the same table. It took 24 minutes
-32 seconds on 8 cores (159 CPU minutes), nearly all of it in `signoff run`. Each block was simulated from its schematic netlist in
-`cells/`, with estimated wire loads. No block is drawn yet, so no figure comes
-from an extracted layout, and no figure comes from the model, which is not
-built yet. The calibration rows ran with the logic in d_cosim at each corner
-and threshold shift.
+Every figure below comes from the `signoff run signoff/klovco.toml` of one
+whole `.ci/run` in a fresh clone, on the schematics, benches and logic of
+this commit. Each block was simulated from its schematic netlist in `cells/`,
+with estimated wire loads. No block is drawn into this commit, so no figure
+comes from an extracted layout, and no figure comes from the model, which is
+not built yet. The calibration rows ran with the logic in d_cosim at each
+corner and threshold shift.
+
+Every device of these netlists runs the kit's quasi-static default
+(rfmode=0), which leaves the varactors without channel loss. The met rows are
+therefore optimistic. A redesign for the kit's non-quasi-static model is
+described in `doc/design_review.rst` (case A1) and has not replaced the first
+cut, so `signoff/pending` keeps the item open.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
@@ -45,11 +50,13 @@ and threshold shift.
 | kvco_peak | at most 2.5 GHz/V | 1.93 GHz/V | ss_cold | met, schematic |
 | typical_swing | 0.4 to 0.8 V | 0.611 V | tt | met, schematic |
 | calibrated_swing | 0.4 to 0.8 V | 0.503 to 0.662 V | ss_cold at -20 mV, ss_hot at +20 mV | met, schematic |
-| calibration_time | at most 400 ns | 220.5 ns | ss_cold at -20 mV | met, schematic |
+| calibration_time | at most 400 ns | 220.5 ns, to the later of done and the swing's entry | ss_cold at -20 mV | met, schematic |
 | comparator_offset | within 20 mV | -9.0 to +10.3 mV (mean and 3 sigma, 30 samples) | tt | met, schematic |
 | power | at most 17 mW | 6.51 mW | tt | met, schematic |
 | buffer_swing | at least 300 mV | 344.9 mV | ss_cold | met, schematic |
 | phase_noise (stretch) | at most -100 dBc/Hz | -103.7 dBc/Hz, Leeson estimate | tt | met, schematic |
+| dac_carry (own row) | 0.5 to 1.5 LSB | 0.75 to 1.26 LSB (30 samples) | tt | met, schematic |
+| dac_full_scale (own row) | 1.6 to 2.1 mA | 1.733 to 1.761 mA | ss_cold to ff_cold | met, schematic |
 | model_agreement | at most 1 % | | | open, no model yet |
 | logic_failures, logic_checks, reset_unknowns | | | | open, no logic bench yet |
 | flow_violations, setup_slack, hold_slack | | | | open, no flow script yet |
@@ -72,9 +79,10 @@ figure is a Leeson estimate from .noise with thermal noise only. ngspice has
 no periodic noise analysis, so flicker upconversion and tail noise near twice
 the carrier are left out.
 
-One calibration run at tt, 450 ns from enable with the logic in d_cosim, took
-10 minutes 52 seconds on one thread (`make typical`). A tuning run takes
-about 18 CPU minutes and an offset sample about 35 CPU seconds.
+A calibration run covers 300 ns from reset, 70 ns past done. A whole
+`.ci/run` in a fresh clone took 38 minutes on 8 cores (279 CPU minutes) with
+a form of the tuning bench that ran its ngspice runs four at a time, which
+oversubscribed the cores. The tuning bench runs them one at a time again.
 
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
