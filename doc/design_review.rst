@@ -135,9 +135,9 @@ Findings
        fingers near 2.5 um, which gives the banks a Q of 7.5 to 10.6 at
        12 GHz. The tail unit had to grow to 90 uA because the real tank's
        resistance is about 500 ohm differential. With the kit's
-       non-quasi-static model the benches cost about 7.4 CPU seconds per
-       simulated nanosecond, so the present bench plan needs about 1,100 CPU
-       minutes, far over CI's budget. The benches must be cut down before the
+       non-quasi-static model one 52 ns tuning ramp at tt (band 4, code 20)
+       took 383 CPU seconds, and at that rate the present bench plan needs
+       about 1,100 CPU minutes, far over CI's budget. The benches must be cut down before the
        redesign can land.
      - every row, once the redesign lands
    * - A2
