@@ -11,7 +11,7 @@ from klovco import core_bench, measure, ngspice  # noqa: E402
 
 TARGET = 12.4e9
 TANK_SWING = 0.4
-RAMP_CODE = 16
+RAMP_CODE = 22
 ACCURACY = 20e6
 
 
@@ -43,18 +43,20 @@ def main():
     ngspice.progress(f"band {band} at {control:.3f} V, {slope / 1e9:.2f} GHz/V")
 
     # Trim the tail to the least code that gives the tank swing
-    final, _ = core_bench.sar_trim(settings, generator, band, control, TANK_SWING)
-    code = final - 1
+    finals, _ = core_bench.sar_trim(settings, generator, band, control, swing_to_clear=TANK_SWING, name="trim")
+    code = finals[None] - 1
 
     # Measure the buffer at that point
     vectors = {"output": "v(outp) - v(outn)"}
-    data, frequency, tank = core_bench.steady_run(settings, generator, band, control, code, vectors=vectors)
+    data, frequency, tank = core_bench.steady_run(settings, generator, band, control, code, stop=20e-9,
+                                                         vectors=vectors)
 
     # Correct the control once for the frequency pulled by the trimmed code's swing
     if abs(frequency - TARGET) > ACCURACY:
         control = min(max(control + (TARGET - frequency) / slope, 0.2), 1.0)
         ngspice.progress(f"at {frequency / 1e9:.3f} GHz, control moved to {control:.3f} V")
-        data, frequency, tank = core_bench.steady_run(settings, generator, band, control, code, vectors=vectors)
+        data, frequency, tank = core_bench.steady_run(settings, generator, band, control, code, stop=20e-9,
+                                                         vectors=vectors)
     stop = data["time"][-1]
     output = measure.swing(data["time"], data["output"], stop - 2e-9, stop)
     print(f"band = {band}")

@@ -54,20 +54,14 @@ cfail fail 0 5f
 
 .control
 save v(xdut.tankp) v(xdut.tankn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(fail) i(vsupply)
-save v(vdd) v(xdut.xcore.tail) @n.xdut.xcore.xunit0.nsg13_lv_pmos[vdss] @n.xdut.xcore.xunit1.nsg13_lv_pmos[vdss]
-save @n.xdut.xcore.xunit2.nsg13_lv_pmos[vdss] @n.xdut.xcore.xunit3.nsg13_lv_pmos[vdss] @n.xdut.xcore.xunit4.nsg13_lv_pmos[vdss]
+save v(vdd) v(xdut.xcore.tail)
 * Restore the analog truncation tolerance, which the event-driven devices lower to 1
 set xtrtol=7
 * Keep the analysis here alone, since a .tran line as well makes batch mode run it twice
-* Stop 70 ns after done: the swing and power are taken over the last 20 and 40 ns
-tran 2p 300n 0 2p
+* Stop 35 ns after done: the swing and power are taken over the last 20 and 30 ns
+tran 2p 250n 0 2p
 set wr_singlescale
 set wr_vecnames
 let tail_vsd = v(vdd) - v(xdut.xcore.tail)
-let vdsat0 = @n.xdut.xcore.xunit0.nsg13_lv_pmos[vdss]
-let vdsat1 = @n.xdut.xcore.xunit1.nsg13_lv_pmos[vdss]
-let vdsat2 = @n.xdut.xcore.xunit2.nsg13_lv_pmos[vdss]
-let vdsat3 = @n.xdut.xcore.xunit3.nsg13_lv_pmos[vdss]
-let vdsat4 = @n.xdut.xcore.xunit4.nsg13_lv_pmos[vdss]
-wrdata calibration.txt i(vsupply) v(xdut.tankp) v(xdut.tankn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(fail) tail_vsd vdsat0 vdsat1 vdsat2 vdsat3 vdsat4
+wrdata calibration.txt i(vsupply) v(xdut.tankp) v(xdut.tankn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(fail) tail_vsd
 .endc

@@ -79,8 +79,9 @@ def main():
     ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, seed {settings['seed']}")
 
     # Calibrate the tail as the logic does, then run the tank there
-    code, _ = core_bench.sar_trim(settings, generator, BAND, CONTROL)
-    _, carrier, swing = core_bench.steady_run(settings, generator, BAND, CONTROL, code)
+    finals, _ = core_bench.sar_trim(settings, generator, BAND, CONTROL)
+    code = finals[core_bench.THRESHOLD]
+    _, carrier, swing = core_bench.steady_run(settings, generator, BAND, CONTROL, code, stop=20e-9)
 
     # Tank with the tail off, then noise at the calibrated bias
     resonance, resistance, quality = tank_impedance(settings, carrier)

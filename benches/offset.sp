@@ -61,6 +61,9 @@ cwirenbias nbias 0 20f
 * load: one kit cell input
 xload outload out vdd 0 sg13g2_inv_1
 
+* Integrate with gear here: trap stopped one mismatch sample at tt with "timestep too small"
+* while the latch regenerated, and no 12 GHz tank runs in this bench
+.option method=gear
 .tran 20p {stop_at} 0 1n
 
 * trip: first low output after the settling time

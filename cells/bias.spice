@@ -2,8 +2,8 @@
 .subckt bias vdd vss iref nbias
 
 * mirror from the core's master
-* 3 um / 0.25 um: a copy of the master diode in vco_core, so 50 uA
-xmirror nbias iref vdd vdd sg13_lv_pmos w=3u l=0.25u
+* 6 um / 0.25 um: a copy of the master diode in vco_core, so 50 uA
+xmirror nbias iref vdd vdd sg13_lv_pmos w=6u l=0.25u
 
 * nbias diode
 * One nbias unit is 8 um / 0.5 um and carries 50 uA, like this diode.

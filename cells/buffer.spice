@@ -17,9 +17,10 @@ xrgp gatebias gatep vss rppd w=0.5u l=38u b=0
 xrgn gatebias gaten vss rppd w=0.5u l=38u b=0
 
 * input pair
-* 24 um in 12 fingers: steers most of the tail with 0.4 V of differential input at ss_hot
-xpairp outn gatep tail vss sg13_lv_nmos w=24u l=0.13u ng=12
-xpairn outp gaten tail vss sg13_lv_nmos w=24u l=0.13u ng=12
+* 8 um in 4 fingers: a 12 um pair lowered every band by another 0.11 GHz, and the
+* first cut's 24 um took 33 fF and 900 ohm from each tank node once rfmode=1 gave its gates resistance
+xpairp outn gatep tail vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xpairn outp gaten tail vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 
 * loads
 * rppd 2 x 1.2 um, about 160 ohm: with 50 fF and the drains, a pole near 14 GHz

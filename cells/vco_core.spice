@@ -1,28 +1,32 @@
 * VCO core
 .subckt vco_core vdd vss tankp tankn vctrl iref tail0 tail1 tail2 tail3 tail4 band0 band1 band2
 
+* Give every device on the tank's path rfmode=1: the kit's quasi-static default
+* leaves a MOS channel lossless at 12 GHz.
+
 * cross-coupled pair, n-well on the tail node
-* 24 um in 12 fingers: the narrowest pair that starts band 7 at ss_hot on the code trimmed in band 4
-* (20 um left it barely oscillating); 65 fF per tank node with Cgd counted twice
+* 18 um in 8 fingers: calibrates band 7 at ss_hot, where 14 um
+* left the tank short of the threshold at code 31; each 2 um costs about 0.13 GHz
 * Bulk on the tail keeps the drain junctions reverse biased while the drains swing 0.4 V below ground.
-xpairp tankp tankn tail tail sg13_lv_pmos w=24u l=0.13u ng=12
-xpairn tankn tankp tail tail sg13_lv_pmos w=24u l=0.13u ng=12
+xpairp tankp tankn tail tail sg13_lv_pmos w=18u l=0.13u ng=8 rfmode=1
+xpairn tankn tankp tail tail sg13_lv_pmos w=18u l=0.13u ng=8 rfmode=1
 
 * mirror master, 50 uA from the iref pin
-* 3 um / 0.25 um: every mirror on the iref net copies this device
-xmaster iref iref vdd vdd sg13_lv_pmos w=3u l=0.25u ng=1
+* 6 um / 0.25 um: every mirror on the iref net copies this device; twice the first cut's width
+* halves the current density, so the DAC units keep 0.25 V of Vdsat at ss_hot
+xmaster iref iref vdd vdd sg13_lv_pmos w=6u l=0.25u ng=1
 * 32 um / 4 um PMOS in inversion, 2 pF: holds the mirror gate while a bit's gates are pulled down from vdd
 xmasterdecap vdd iref vdd vdd sg13_lv_pmos w=32u l=4u ng=8
 
-* tail DAC, unit 3.6 um / 0.25 um, 60 uA
-* 0.25 um keeps the gate area small: bit 4 draws 0.15 pC from the reference and lifts the mirror gate
-* by 35 mV, which decays in about 6 ns
-* 3.6 um: Vdsat 0.26 V at ss_cold, under the 0.40 V that the tail keeps there at the final code
-xunit0 tail gate0 vdd vdd sg13_lv_pmos w=3.6u l=0.25u ng=1
-xunit1 tail gate1 vdd vdd sg13_lv_pmos w=7.2u l=0.25u ng=2
-xunit2 tail gate2 vdd vdd sg13_lv_pmos w=14.4u l=0.25u ng=4
-xunit3 tail gate3 vdd vdd sg13_lv_pmos w=28.8u l=0.25u ng=8
-xunit4 tail gate4 vdd vdd sg13_lv_pmos w=57.6u l=0.25u ng=16
+* tail DAC, unit 10.8 um / 0.25 um, 90 uA
+* 90 uA: the real tank's parallel resistance needs 1.5 times the first cut's current for the same swing
+* 10.8 um at the master's density: the pair's Vsg leaves the units about 0.2 V at 1.08 V
+* 0.25 um keeps the gate area small, so a bit's switching lifts the mirror gate briefly
+xunit0 tail gate0 vdd vdd sg13_lv_pmos w=10.8u l=0.25u ng=1
+xunit1 tail gate1 vdd vdd sg13_lv_pmos w=21.6u l=0.25u ng=2
+xunit2 tail gate2 vdd vdd sg13_lv_pmos w=43.2u l=0.25u ng=4
+xunit3 tail gate3 vdd vdd sg13_lv_pmos w=86.4u l=0.25u ng=8
+xunit4 tail gate4 vdd vdd sg13_lv_pmos w=172.8u l=0.25u ng=16
 
 * DAC gate switches, bit 0
 * Each gate goes to the mirror bias through a transmission gate, or to vdd through a pull-up,
@@ -64,59 +68,39 @@ xpassn4 iref tail4 gate4 vss sg13_lv_nmos w=2u l=0.13u
 xpassp4 iref tailb4 gate4 vdd sg13_lv_pmos w=2u l=0.13u
 xoff4 gate4 tail4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* varactors, lower half, gates on the tank
-* 5.75 um / 0.5 um: C-V ratio 3.4, about half of the 42 fF swing per side
-xvarlowp vctrl tankp vctrl vctrl sg13_lv_pmos w=5.75u l=0.5u ng=5
-xvarlown vctrl tankn vctrl vctrl sg13_lv_pmos w=5.75u l=0.5u ng=5
-
-* varactors, upper half, gates coupled to the tank and held at 0.3 vdd
-* Gate length moves the C-V transition by only 50 mV, so this half's gates sit 0.3 V above
-* the tank instead, which centres its transition 0.3 V higher in vctrl.
-* 9.6 x 9.6 um, 140 fF: three times the varactor's largest capacitance, so little swing is lost
-xcoupp tankp varyp cap_cmim w=9.6u l=9.6u
-xcoupn tankn varyn cap_cmim w=9.6u l=9.6u
-* 8 um / 0.5 um: slightly larger than the lower half to make up for the coupling cap in series
-xvarhighp vctrl varyp vctrl vctrl sg13_lv_pmos w=8u l=0.5u ng=8
-xvarhighn vctrl varyn vctrl vctrl sg13_lv_pmos w=8u l=0.5u ng=8
-* rhigh 0.5 x 7.35 um, 20 kohm: 3.4 ns with the coupling cap, and a loss far above the tank's 400 ohm
-xgatep varyp varbias vss rhigh w=0.5u l=7.35u
-xgaten varyn varbias vss rhigh w=0.5u l=7.35u
-
-* upper varactor bias, 0.3 vdd
-* rhigh 70 k over 30 k: 12 uA
-xbiastop vdd varbias vss rhigh w=0.5u l=25.7u
-xbiasbottom varbias vss vss rhigh w=0.5u l=11u
-* 8 x 8 um, 96 fF: ties the bias node to ground at the second harmonic
-xbiasdecap varbias vss cap_cmim w=8u l=8u
+* varactors, gates on the tank, source, drain and n-well on vctrl
+* 2.6 um fingers at 0.15 um: Q of 15 to 24 at 12 GHz, the best of the lengths and finger widths tried
+* 26 um in 10 fingers: with the 0.18 um half, 40 fF of swing per node between 0.2 and 1.0 V
+xvarshortp vctrl tankp vctrl vctrl sg13_lv_pmos w=26u l=0.15u ng=10 rfmode=1
+xvarshortn vctrl tankn vctrl vctrl sg13_lv_pmos w=26u l=0.15u ng=10 rfmode=1
+* 18 um / 0.18 um in 8 fingers: its C-V transition sits about 50 mV higher in vctrl, which widens the curve
+xvarlongp vctrl tankp vctrl vctrl sg13_lv_pmos w=18u l=0.18u ng=8 rfmode=1
+xvarlongn vctrl tankn vctrl vctrl sg13_lv_pmos w=18u l=0.18u ng=8 rfmode=1
 
 * band bank, tankp side
-* 2.25 um square, 8 fF: with the off switch's drain in series, each step adds about 5 fF
-* 10 um switch per step in 2 fingers: 70 ohm on, Q near 24 at 12 GHz, and 5 fF of drain when off
-* A 7 um switch (Q near 13) left band 7 too lossy to start at ss_hot on the code trimmed in band 4.
+* 2 um square, 6 fF: a smaller step than the first cut's 8 fF, since the corners now spread
+* the bands by less than 0.1 GHz and the off-state capacitance is fixed load
+* 4.5 um switch per 6 fF in 2 fingers: wider switches cost more off-state capacitance
+* than the Q they add
 * 0.15 um / 1 um pull-up: holds the off node at vdd, so the switch junction stays reverse biased
-xbandcapp0 tankp bandswp0 cap_cmim w=2.25u l=2.25u
-xbandswp0 bandswp0 band0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xbandcapp0 tankp bandswp0 cap_cmim w=2u l=2u
+xbandswp0 bandswp0 band0 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 rfmode=1
 xbandupp0 bandswp0 band0 vdd vdd sg13_lv_pmos w=0.15u l=1u
-xbandcapp1 tankp bandswp1 cap_cmim w=2.25u l=4.5u
-xbandswp1 bandswp1 band1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbandcapp1 tankp bandswp1 cap_cmim w=2u l=4u
+xbandswp1 bandswp1 band1 vss vss sg13_lv_nmos w=9u l=0.13u ng=4 rfmode=1
 xbandupp1 bandswp1 band1 vdd vdd sg13_lv_pmos w=0.15u l=1u
-xbandcapp2 tankp bandswp2 cap_cmim w=2.25u l=9u
-xbandswp2 bandswp2 band2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbandcapp2 tankp bandswp2 cap_cmim w=2u l=8u
+xbandswp2 bandswp2 band2 vss vss sg13_lv_nmos w=18u l=0.13u ng=8 rfmode=1
 xbandupp2 bandswp2 band2 vdd vdd sg13_lv_pmos w=0.15u l=1u
 
 * band bank, tankn side
-xbandcapn0 tankn bandswn0 cap_cmim w=2.25u l=2.25u
-xbandswn0 bandswn0 band0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xbandcapn0 tankn bandswn0 cap_cmim w=2u l=2u
+xbandswn0 bandswn0 band0 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 rfmode=1
 xbandupn0 bandswn0 band0 vdd vdd sg13_lv_pmos w=0.15u l=1u
-xbandcapn1 tankn bandswn1 cap_cmim w=2.25u l=4.5u
-xbandswn1 bandswn1 band1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbandcapn1 tankn bandswn1 cap_cmim w=2u l=4u
+xbandswn1 bandswn1 band1 vss vss sg13_lv_nmos w=9u l=0.13u ng=4 rfmode=1
 xbandupn1 bandswn1 band1 vdd vdd sg13_lv_pmos w=0.15u l=1u
-xbandcapn2 tankn bandswn2 cap_cmim w=2.25u l=9u
-xbandswn2 bandswn2 band2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbandcapn2 tankn bandswn2 cap_cmim w=2u l=8u
+xbandswn2 bandswn2 band2 vss vss sg13_lv_nmos w=18u l=0.13u ng=8 rfmode=1
 xbandupn2 bandswn2 band2 vdd vdd sg13_lv_pmos w=0.15u l=1u
-
-* tank wiring, estimated
-* 8 fF per node: the tank nets run about 40 um across the core to the line and the loads
-ctankwirep tankp vss 8f
-ctankwiren tankn vss 8f
 .ends vco_core

@@ -41,10 +41,10 @@ Findings
        of 7, the margin code lands the swing at 0.83 to 0.88 V.
      - serious
      - DAC LSB of 60 uA so the trip code is 10 or more, and the window judged
-       on the simulated swing-versus-code table. The first cut starts at 0.73
-       to 0.83 of the trip code, not 0.4, and stays in the window because its
-       trip codes are 17 to 21 (tuning bench in the sign-off run whose
-       results the README lists).
+       on the whole circuit's calibrated swing. The redesign starts at code
+       13 against a trip code of 17 at tt, not at 0.4 of it, and the window
+       holds there (tuning and calibration benches in the CI run that the
+       README names).
      - row calibrated_swing at every corner, design figures trip_code and
        start_code of the tuning bench
    * - R4
@@ -58,10 +58,9 @@ Findings
      - Holding the tail node's DC headroom at ss_cold needs a pair of 60 to
        115 um, which loads each tank node with 140 to 280 fF.
      - serious
-     - The pair is sized from the load budget (24 um in the first cut) and
-       the calibration bench prints the tail's margin over Vdsat with the
-       swing on.
-     - calibration bench at ss_cold (design figure tail_margin_mv), row
+     - The pair is sized from the load budget (18 um), and the calibration
+       bench prints the tail's least Vsd with the swing on.
+     - calibration bench at ss_cold (design figure tail_vsd_mv), row
        tuning_high
    * - R6
      - A 20 mV shift on vthr reaches the comparator as 15 to 17 mV through
@@ -88,7 +87,8 @@ Findings
      - CI time closes only at 1 ms a time step.
      - minor
      - Each bench has a time limit, the maximum step is 2 ps and the kick is
-       one-shot. One calibration run is timed.
+       one-shot. With rfmode=1 a calibration run takes 17 to 25 minutes and
+       CI runs well past 30 minutes, which stays open.
      - the timings in the README
    * - R10
      - The plan stated a tank Q of 8 against Rp omega C0 of 6.
@@ -129,54 +129,50 @@ Findings
        the varactors alone the tank does not reach the threshold at code 31
        at tt.
      - serious
-     - Open. A redesign with rfmode=1 on the pair, varactors, band switches,
-       detector followers and buffer pair was simulated but has not replaced
-       the first cut. Its varactors use gate lengths of 0.15 and 0.18 um with
-       fingers near 2.5 um, which gives the banks a Q of 7.5 to 10.6 at
-       12 GHz. The tail unit had to grow to 90 uA because the real tank's
-       resistance is about 500 ohm differential. With the kit's
-       non-quasi-static model one 52 ns tuning ramp at tt (band 4, code 20)
-       took 383 CPU seconds, and at that rate the present bench plan needs
-       about 1,100 CPU minutes, far over CI's budget. The benches must be cut down before the
-       redesign can land.
-     - every row, once the redesign lands
+     - Fixed. The pair, varactors, band switches, detector followers and
+       buffer pair carry rfmode=1. The varactors use gate lengths of 0.15 and
+       0.18 um with fingers near 2.5 um. The pair grew to 18 um and the tail
+       unit to 90 uA for the real tank, and the buffer pair, detector
+       followers and band bank shrank to give the capacitance back.
+     - every row on the redesigned schematic, in the README's CI run
    * - A2
      - Calibration and the tuning bench's trims run only in band 4, while a
        die calibrates in the band that covers it, so the other bands' Kvco and
        coverage are judged at a swing that no die in those bands has.
      - serious
-     - Open. The tuning bench still trims in band 4 alone.
-     - tuning bench, row calibrated_swing
+     - Fixed. The tuning bench trims band 0, band 7 and the likeliest
+       covering band at both threshold shifts, and judges each band's
+       coverage, Kvco and swing at its own final codes.
+     - tuning bench at every corner, rows tuning_low, tuning_high, kvco_mean
+       and kvco_peak
    * - A3
      - Capacitance-only extraction leaves out the tank path's series
        resistance. Each ohm in series acts as about 4.3 kohm in parallel.
      - minor
-     - Open. The redesign's core was drawn in Magic (DRC clean, LVS match,
-       not landed) with its tank nets on a 3 um TopMetal1 trunk and
-       varactor straps of Metal3 to Metal5 in parallel. By the kit's
-       extraction table the varactor path keeps about 0.5 ohm (most of it in
-       the six TopVia1 cuts of each strap), about 2 kohm in parallel, and the
-       pair's 0.43 um drain strap up to 1 ohm. The same extraction gave about
-       60 fF of wiring on each tank node, half of it to vctrl inside the
-       kit's varactor cells, against the 8 fF that the first cut assumed.
-     - start and trip codes on the extracted core
+     - Open in part. The core is drawn in Magic with its tank nets on a
+       TopMetal1 trunk and every varactor gate bar tapped through via arrays.
+       By Magic's typical via values each varactor keeps about 1.75 ohm in
+       series, about 1.5 % more tank loss, which no bench simulates. The
+       benches run the schematic, not the extraction (see the extracted
+       devices run finger by finger, in the design failures).
+     - estimate only
    * - A4
      - The AC-coupled upper varactor half has its gates on 20 kohm of rhigh,
        whose noise alone gives -93 to -99 dBc/Hz at 1 MHz, and the divider
        pushes the frequency with the supply.
      - minor
-     - Open. The redesign puts both halves' gates on the tank. With the
-       calibrated swing (code 20 of 90 uA at tt) its peak Kvco was 2.14 to
-       2.35 GHz/V in bands 1 to 7, and 3.7 to 4.3 GHz/V at code 16, where
-       the tank barely oscillates and no longer smooths the C-V curve.
+     - Fixed. Both varactor halves have their gates on the tank, and the
+       halves' gate lengths of 0.15 and 0.18 um offset their C-V curves.
+       With the calibrated swing smoothing the curve, the peak Kvco stays
+       under the limit without an offset half.
      - noise bench, row kvco_peak
    * - A5
      - The covering band is 2 at tt and 3 at the slow corners, which leaves
        about 12 fF of room at ff_cold for the extracted wiring.
      - minor
-     - Open. The redesign covers in band 4 at tt (12.533 to 11.768 GHz at
-       code 20), but at ss_hot only band 0 reaches 12.4 GHz, so the bank
-       needs more range before the corners close.
+     - Fixed on the schematic. The extraction's tank wiring (24 fF a node)
+       is in every bench as an estimated load, and the band bank's LSB is
+       6 fF. Which band covers at each corner is in the README.
      - tuning bench's covering band at every corner
    * - A6
      - calibration.settle_ns counted only to the swing's last entry into the

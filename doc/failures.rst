@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was designed, with its cause and fix.
+Each failure met while the core was designed, with its cause and fix.
 
 Core and line
 -------------
@@ -41,8 +41,8 @@ Start-up at 0.4 of the trip code, not met
 Tank with the kit's non-quasi-static model
 ------------------------------------------
 
-The failures below come from exploratory runs of a redesign with rfmode=1 on
-every device of the tank's path. Its netlists have not replaced the first cut.
+The failures below were met while the first cut was redesigned with rfmode=1
+on every device of the tank's path.
 
 Lossless varactors
    The first cut ran the kit's default rfmode=0, which has no channel, gate
@@ -59,40 +59,96 @@ Short varactor fingers lost Q
 
 Buffer input too lossy
    With rfmode=1 the buffer's 24 um input pair took 33 fF and about 900 ohm
-   of parallel loss from each tank node, more than any other load. A 12 um
-   pair takes 18 fF and about 2 kohm.
-
-Band centre too low
-   With a 20 um pair, 16 um buffer pair and the first cut's band switches,
-   band 0 covered 12.53 to 11.69 GHz at tt and band 3 stopped at 12.21 GHz.
-   A 16 um pair, a 12 um buffer pair and band switches at 60 % (6, 12 and
-   24 um) freed about 15 fF, and band 4 then covered at tt.
-
-Start code near the top of the DAC
-   With 60 uA units the real tank started near code 22 and cleared 0.5 V
-   only near code 28 at tt. Units of 90 uA (5.4 um / 0.25 um) bring the trip
-   near code 19.
+   of parallel loss from each tank node, more than any other load. The pair
+   is now 8 um.
 
 Peak Kvco at small swing
-   With both varactor halves' gates on the tank, the peak Kvco is 2.1 to
-   2.4 GHz/V at the calibrated swing but 3.7 to 4.3 GHz/V at code 16, where
-   the swing is too small to smooth the C-V curve.
+   With both varactor halves' gates on the tank, the peak Kvco is 3.7 to
+   4.3 GHz/V at a code where the tank barely oscillates, since the small
+   swing no longer smooths the C-V curve. At the calibrated swing it stays
+   under 2 GHz/V, so the tuning bench judges Kvco at the codes that
+   calibration picks in each band.
 
 Tank wiring far above its estimate
-   The drawn redesign extracts about 60 fF of wiring on each tank node,
-   against the first cut's 8 fF estimate. About 30 fF of it lies between
-   the gate and the well contacts inside the kit's varactor cells (12.5 fF
-   for one bare 20-finger cell), 13.5 fF goes to the tail node and 10 fF to
-   vss. At 200 fF of tank capacitance that lowers every band by about
-   1 GHz, so the redesign must give that capacitance back before it lands.
+   The first drawing of the redesign extracted about 60 fF of wiring on each
+   tank node, against the first cut's 8 fF estimate, which lowers every band
+   by about 1 GHz. The core was redrawn with short tank trunks through the
+   varactors, varactor rings further from the gate bars and no full-length
+   Metal2 on the pair and varactor strips. It now extracts 24 fF on each tank
+   node (5 fF to vss, 9 fF to vctrl, 6 fF to the tail, 2 fF to the other tank
+   node).
+
+Slow corners starved the tail
+   At ss_hot and 1.08 V a 16 um pair needs 0.80 to 0.90 V of Vsg, which left
+   the 5.4 um DAC units 0.18 to 0.28 V against their Vdsat of 0.32 V. More
+   code then added little current, so band 4 stayed short of the threshold
+   at code 31 and band 7 did not start. Units and master of twice the width
+   lowered Vdsat to 0.25 V, but only a wider pair gave enough conductance.
+   At ss_hot in band 7 a 14 um pair reached -0.06 mS of small-signal
+   conductance at code 31, -0.10 mS with units twice as wide again, and an
+   18 um pair -0.39 mS. The pair is 18 um, and the buffer, detector and band
+   bank gave back the capacitance it costs.
+
+Extracted devices run finger by finger
+   signoff simulates each finger of an extracted rfmode=1 device as its own
+   non-quasi-static device, 86 in the drawn core against 14 in its
+   schematic. A 20 ns search trial then took about 225 CPU seconds instead
+   of 40, and a tuning run passed its 40 minutes. The models configuration
+   runs the schematic with the extraction's tank wiring as estimated loads.
+   The finger-by-finger extraction also tunes higher than the schematic: at
+   tt, code 24 and 0.6 V its small-signal resonance was 0.13 GHz higher in
+   band 0 and 0.27 GHz higher in band 7.
+
+Gear integration damped the tank
+   At reltol 1e-4 gear's numerical damping left a 25 ns steady run 0.9 %
+   short of its converged swing and 26 MHz low. Trapezoidal integration at
+   the same reltol lands within 0.1 % of the swing and 9 MHz of the
+   frequency, with a quarter fewer time points, so every bench integrates
+   with trap.
 
 Sign-off too slow with the non-quasi-static model
-   A 52 ns tuning ramp took 383 CPU seconds with rfmode=1 (7.4 s a
-   nanosecond). A looser reltol of 1e-3 halved it but moved the band edges
-   by 55 MHz, and a maximum step of 4 ps instead of 2 ps saved only 7 %. A
-   whole-circuit calibration run at tt did not reach 460 ns within the
-   bench's 25 minutes. At the tuning ramp's rate the present benches need
-   about 1,100 CPU minutes.
+   A 52 ns tuning ramp took 383 CPU seconds with rfmode=1 at first, and a
+   whole-circuit calibration at tt did not reach its end in 25 minutes. The
+   tuning bench now trims only band 0, band 7 and the likeliest covering
+   band, judges both threshold shifts from one set of trials, and finds the
+   start code small-signal. A calibration run stops 35 ns after done, at
+   250 ns.
+
+Two searches wrote one deck
+   The tuning bench's band searches each wrote the replica's DC sweep into
+   the same file at once, and one of them failed. The bench runs the sweep
+   once before the searches.
+
+Offset ramp stopped under trap
+   With trapezoidal integration for every bench, one mismatch sample of the
+   offset bench stopped with "timestep too small" while the latch
+   regenerated, and with gear another stopped on a node inside a replica
+   follower's non-quasi-static model. The offset deck integrates with gear,
+   and the replica followers, which rest at DC, run the kit's default
+   rfmode=0.
+
+Buffer short at ss_hot
+   Cutting the buffer pair from 12 to 8 um gave each band 0.11 GHz back but
+   left 205.7 mV at the outputs at ss_hot, under the 300 mV the
+   specification asks. Open: the row stays in signoff/pending.
+
+Pair drawn broken at ten fingers
+   The layout script drew the 18 um pair in 10 fingers with a Metal3 strap
+   under its minimum width and the tail unconnected, so DRC and LVS failed.
+   Eight fingers of 2.25 um draw clean, and the schematic uses them.
+
+Runs read a half-written .spiceinit
+   Every ngspice run rewrote the shared .spiceinit of its bench folder, so a
+   run that started while another wrote it could load none of the kit's
+   compiled models. In the first fresh-clone CI of the redesign one ss_hot
+   trial stopped on an unknown psp103va model. The file is now written
+   beside and moved into place whole.
+
+Operating point through source stepping
+   A trial whose operating point failed gmin stepping and completed through
+   source stepping was voided, since the run's log check refused every line
+   with "failed". The check now keeps that fallback and still refuses a
+   failed source stepping and a transient operating point.
 
 Peak detector and comparator
 ----------------------------
@@ -158,7 +214,7 @@ Power measure lost
    evaluated the measures a second time at the end of the batch run, where
    the param line failed, so the power row had no value at every corner. The
    post script now takes the power from the saved supply current, weighted
-   by time over the last 40 ns.
+   by time over the last 30 ns.
 
 Trial too short near start-up
    A search trial of 10 ns read code 16 as short of the threshold at tt,

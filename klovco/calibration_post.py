@@ -37,18 +37,17 @@ def settled(table, vdd, times, amplitudes):
     return max(done_time(table, vdd), measure.settle_time(times, amplitudes, *WINDOW))
 
 
-def power(table, vdd, last=40e-9):
-    """Mean supply power over the last 40 ns, weighted by time."""
+def power(table, vdd, last=30e-9):
+    """Mean supply power over the last 30 ns, weighted by time."""
     late = table["time"] >= table["time"][-1] - last
     time, current = table["time"][late], table["i(vsupply)"][late]
     return float(-vdd * np.trapezoid(current, time) / (time[-1] - time[0]))
 
 
-def tail_margin(table, code):
-    """Least tail Vsd over the last 10 ns, less the Vdsat of the largest unit that is on."""
+def tail_headroom(table):
+    """Least tail Vsd over the last 10 ns, which the DAC units need above their Vdsat."""
     late = table["time"] >= table["time"][-1] - 10e-9
-    unit = code.bit_length() - 1
-    return float(table["tail_vsd"][late].min() - np.abs(table[f"vdsat{unit}"][late]).mean())
+    return float(table["tail_vsd"][late].min())
 
 
 def main():
@@ -67,8 +66,7 @@ def main():
     code = code_at_end(table, vdd)
     print(f"swing_v = {measure.swing(time, difference, time[-1] - 20e-9, time[-1]):.5g}")
     print(f"code = {code}")
-    if code:
-        print(f"tail_margin_mv = {tail_margin(table, code) * 1e3:.4g}")
+    print(f"tail_vsd_mv = {tail_headroom(table) * 1e3:.4g}")
     print(f"power_mw = {power(table, vdd) * 1e3:.4g}")
     print(f"done_level = {table['v(done)'][-1] / vdd:.3g}")
     print(f"fail_level = {table['v(fail)'][-1] / vdd:.3g}")

@@ -1,5 +1,6 @@
 """Core with its lines and loads, for command benches"""
 
+import os
 import re
 
 import numpy as np
@@ -61,6 +62,12 @@ def circuit(settings, tail_schedules, band, control_points, kicks, threshold=THR
               "xcore vdd 0 tankp tankn vctrl iref tail0 tail1 tail2 tail3 tail4 band0 band1 band2 vco_core",
               "xlinep tankp 0 tline",
               "xlinen tankn 0 tline", "",
+              "* tank wiring of the drawn core, from its capacitance extraction",
+              "xwiretankp tankp 0 cparasitic c=13f",
+              "xwiretankn tankn 0 cparasitic c=13f",
+              "xwirevctrlp tankp vctrl cparasitic c=8.8f",
+              "xwirevctrln tankn vctrl cparasitic c=8.8f",
+              "xwiretanks tankp tankn cparasitic c=2.3f", "",
               "* loads on the tank: detector and buffer, with their bias",
               "xbias vdd 0 iref nbias bias",
               "xdetector vdd 0 tankp tankn vdet vthr nbias det ref peak_detector",
@@ -112,31 +119,123 @@ def window_swing(time, values, start, stop):
         return float((values[chosen].max() - values[chosen].min()) / 2)
 
 
-def sar_trim(settings, generator, band, control, swing_to_clear=None, threshold=THRESHOLD, dwell=20e-9):
-    """Search the tail code as the calibration logic does, one short run a trial.
+def replica_steps(settings, thresholds, threshold=THRESHOLD):
+    """Replica output at each threshold less its output at the run's threshold, from a .dc sweep of vthr.
 
-    A trial clears where the detector's hold node ends above its replica's, with the replica's gates
-    at vdet + threshold, or where given, where the tank's swing reaches swing_to_clear. Returns the
-    final code (the smallest code that clears, plus one, at most 31) and the swing of each trial."""
-    largest_short, trials = 0, {}
-    vectors = {"detector": "v(det) - v(ref)"}
-    for bit in reversed(range(5)):
-        trial = largest_short | (1 << bit)
-        kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
-        body = circuit(settings, constant_code(trial), band, [(0.0, control), (dwell, control)], kicks, threshold)
-        data = transient(f"trial_code{trial}", body, dwell, vectors)
-        trials[trial] = window_swing(data["time"], data["differential"], dwell - 2e-9, dwell)
-        if swing_to_clear is None:
+    The replica sits at rest, so a trial run at one threshold can be judged at another by this DC step."""
+    vdd = settings["vdd"]
+    levels = sorted(set(thresholds) | {threshold})
+    lines = [ngspice.includes(settings), "",
+             f"vsupply vdd 0 {vdd}",
+             "iref iref 0 50u",
+             "vdet vdet 0 0.6",
+             f"vthr vthr 0 {0.6 + threshold}",
+             "xcore vdd 0 0 0 vctrl iref 0 0 0 0 0 0 0 0 vco_core",
+             "vcontrol vctrl 0 0.6",
+             "xbias vdd 0 iref nbias bias",
+             "xdetector vdd 0 0 0 vdet vthr nbias det ref peak_detector"]
+    low, high = 0.6 + min(levels) - 0.005, 0.6 + max(levels) + 0.005
+    deck = "\n".join(["* klovco replica steps", *lines, ".control", "save v(ref)", "set wr_singlescale",
+                      "set wr_vecnames", f"dc vthr {low:.6g} {high:.6g} 0.001", "let replica = v(ref)",
+                      "wrdata replica.txt replica", ".endc", ".end"])
+    path, = ngspice.run("replica_steps", deck, outputs=["replica.txt"], folder=settings["dir"])
+    # Read the sweep, whose scale wrdata names v-sweep rather than time
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if table.shape[1] != 2 or len(table) < 2 or not np.all(np.diff(table[:, 0]) > 0):
+        raise measure.MeasureError(f"{path}: not a rising sweep of one vector")
+    at = {level: float(np.interp(0.6 + level, table[:, 0], table[:, 1])) for level in levels}
+    return {level: at[level] - at[threshold] for level in thresholds}
+
+
+def sar_trim(settings, generator, band, control, thresholds=(THRESHOLD,), swing_to_clear=None, dwell=20e-9,
+             name="trim", steps=None):
+    """Search the tail code as the calibration logic does, one short run a trial, for several thresholds.
+
+    Each trial runs at the nominal threshold and is judged at every threshold: it clears where the
+    detector's hold node ends above its replica's, moved by the replica's DC step to that threshold,
+    or where given, where the tank's swing reaches swing_to_clear. Trials are shared between the
+    thresholds' searches. Returns the final code per threshold (the smallest code that clears, plus
+    one, at most 31) and each trial's swing and detector margin at the nominal threshold. Pass the
+    replica's steps where several searches run at once, since each search would otherwise run them
+    in the same folder."""
+    if swing_to_clear is None and steps is None:
+        steps = replica_steps(settings, thresholds)
+    trials = {}
+
+    # Run one trial code, once
+    def trial(code):
+        if code not in trials:
+            kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
+            body = circuit(settings, constant_code(code), band, [(0.0, control), (dwell, control)], kicks)
+            data = transient(f"{name}_band{band}_code{code}", body, dwell, {"detector": "v(det) - v(ref)"})
             late = data["time"] >= dwell - 2e-9
-            cleared = data["detector"][late].mean() > 0
+            trials[code] = {"swing": window_swing(data["time"], data["differential"], dwell - 2e-9, dwell),
+                            "margin": float(data["detector"][late].mean()),
+                            "tail": float(data["tail"][late].mean())}
+            ngspice.progress(f"{name}: band {band} code {code:2d} swing {trials[code]['swing']:.3f} V, "
+                             f"detector over replica {trials[code]['margin'] * 1e3:+.1f} mV")
+        return trials[code]
+
+    finals = {}
+    for level in ([None] if swing_to_clear is not None else thresholds):
+        largest_short = 0
+        for bit in reversed(range(5)):
+            code = largest_short | (1 << bit)
+            result = trial(code)
+            if swing_to_clear is None:
+                cleared = result["margin"] - steps[level] > 0
+            else:
+                cleared = result["swing"] >= swing_to_clear
+            if not cleared:
+                largest_short = code
+        if largest_short in (0, CODES - 1):
+            raise measure.MeasureError(f"{name}: the search in band {band} ends at code {largest_short}, "
+                                       "where calibration fails")
+        finals[level] = min(largest_short + 2, CODES - 1)
+    return finals, trials
+
+
+def small_signal_admittance(settings, band, control, code, low=9e9, high=15e9, points=601):
+    """Differential admittance of the tank with the tail at code, at the frequency where it is real.
+
+    Returns that frequency and the conductance there; a negative conductance means the pair
+    overcomes the tank's loss, so the oscillator starts from noise."""
+    name = f"admittance_band{band}_v{control:g}_code{code}"
+    body = circuit(settings, constant_code(code), band, [(0.0, control), (1e-9, control)], [])
+    deck = "\n".join([f"* klovco {name}", body, "itest tankn tankp dc 0 ac 1", ".control",
+                      f"ac lin {points} {low:.6g} {high:.6g}",
+                      "let admittance = 1 / (v(tankp) - v(tankn))",
+                      "let conductance = real(admittance)", "let susceptance = imag(admittance)",
+                      "set wr_singlescale", "set wr_vecnames",
+                      "wrdata admittance.txt conductance susceptance", ".endc", ".end"])
+    path, = ngspice.run(name, deck, outputs=["admittance.txt"],
+                        folder=os.path.join(settings["dir"], name))
+    table = measure.read_wrdata(path)
+    frequency, conductance, susceptance = table["frequency"], table["conductance"], table["susceptance"]
+    crossing = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if len(crossing) != 1:
+        raise measure.MeasureError(f"{name}: the susceptance crosses zero {len(crossing)} times in the sweep")
+    index = crossing[0]
+    share = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    return (float(frequency[index] + share * (frequency[index + 1] - frequency[index])),
+            float(conductance[index] + share * (conductance[index + 1] - conductance[index])))
+
+
+def start_code(settings, band, control):
+    """The least code whose pair overcomes the tank's loss, by bisection of the small-signal conductance."""
+    low, high = 0, CODES - 1
+    if small_signal_admittance(settings, band, control, high)[1] >= 0:
+        raise measure.MeasureError(f"the tank in band {band} does not start at code {high}")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if small_signal_admittance(settings, band, control, middle)[1] < 0:
+            high = middle
         else:
-            cleared = trials[trial] >= swing_to_clear
-        ngspice.progress(f"trim: code {trial:2d} swing {trials[trial]:.3f} V, {'clears' if cleared else 'short'}")
-        if not cleared:
-            largest_short = trial
-    if largest_short in (0, CODES - 1):
-        raise measure.MeasureError(f"the search ends at code {largest_short}, where calibration fails")
-    return min(largest_short + 2, CODES - 1), trials
+            low = middle
+    return high
 
 
 def steady_run(settings, generator, band, control, code, stop=12e-9, vectors=()):

@@ -17,7 +17,18 @@ FATAL = [
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"\bfailed\b", re.IGNORECASE),
     re.compile(r"simulation interrupted", re.IGNORECASE),
+    re.compile(r"transient op", re.IGNORECASE),
 ]
+
+# Keep a gmin stepping that failed over to the next method: the operating point
+# stands if source stepping completes, and a source stepping that fails is fatal
+FALLBACK = re.compile(r"^\s*warning: (dynamic|true) gmin stepping failed\s*$", re.IGNORECASE)
+
+
+def fatal_lines(log):
+    """The lines of an ngspice log that void its run."""
+    return [line.strip() for line in log.splitlines()
+            if not FALLBACK.match(line) and any(pattern.search(line) for pattern in FATAL)]
 
 
 class NgspiceError(Exception):
@@ -69,8 +80,13 @@ def write_spiceinit(folder):
         if not os.path.exists(path):
             raise NgspiceError(f"compiled model {path} is missing")
         lines.append(f"osdi {path}")
-    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
+    # Replace the file whole: runs started at once share the folder, and a reader of a half-written
+    # file would run without the kit's models
+    path = os.path.join(folder, ".spiceinit")
+    temporary = f"{path}.{os.getpid()}"
+    with open(temporary, "w") as stream:
         stream.write("\n".join(lines) + "\n")
+    os.replace(temporary, path)
 
 
 def run(name, deck, outputs=(), folder=None):
@@ -105,9 +121,8 @@ def run(name, deck, outputs=(), folder=None):
     # Check the exit, the log and the outputs
     if result.returncode != 0:
         raise NgspiceError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if any(pattern.search(line) for pattern in FATAL):
-            raise NgspiceError(f"{name}: {line.strip()} (see {log_path})")
+    for line in fatal_lines(result.stdout + result.stderr)[:1]:
+        raise NgspiceError(f"{name}: {line} (see {log_path})")
     for path in paths:
         if not os.path.exists(path) or os.path.getsize(path) == 0:
             raise NgspiceError(f"{name}: ngspice wrote no {os.path.basename(path)}, see {log_path}")

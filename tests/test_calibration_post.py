@@ -12,8 +12,6 @@ def table(code=21, vdd=1.2, stop=460e-9):
     for bit in range(5):
         columns[f"v(code{bit})"] = np.full_like(time, vdd * ((code >> bit) & 1))
     columns["tail_vsd"] = 0.35 + 0.05 * np.sin(2 * np.pi * 1e9 * time)
-    for unit in range(5):
-        columns[f"vdsat{unit}"] = np.full_like(time, -0.1 - 0.01 * unit)
     columns["v(done)"] = np.where(time > 230e-9, vdd, 0.0)
     return columns
 
@@ -35,10 +33,8 @@ def test_power_is_the_late_mean_times_supply():
     assert calibration_post.power(table(), 1.08) == pytest.approx(5.4e-3, rel=0.01)
 
 
-def test_tail_margin_takes_the_trough_less_the_top_unit():
-    # Code 21 has unit 4 on, code 3 has unit 1 on as its largest
-    assert calibration_post.tail_margin(table(21), 21) == pytest.approx(0.30 - 0.14, abs=3e-3)
-    assert calibration_post.tail_margin(table(3), 3) == pytest.approx(0.30 - 0.11, abs=3e-3)
+def test_tail_headroom_takes_the_trough():
+    assert calibration_post.tail_headroom(table()) == pytest.approx(0.30, abs=3e-3)
 
 
 def test_settling_counts_to_done_when_the_swing_enters_first():

@@ -28,61 +28,67 @@ code, and so leaves every die with a differential peak swing inside 0.4 to
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/klovco.toml` of one
-whole `.ci/run` in a fresh clone, on the schematics, benches and logic of
-this commit. Each block was simulated from its schematic netlist in `cells/`,
-with estimated wire loads. No block is drawn into this commit, so no figure
-comes from an extracted layout, and no figure comes from the model, which is
-not built yet. The calibration rows ran with the logic in d_cosim at each
-corner and threshold shift.
+The core now runs with rfmode=1 (the kit's non-quasi-static model) on every
+device of the tank's path: pair, varactors, band switches, detector followers
+and buffer pair. The blocks were simulated from their schematic netlists in
+`cells/`, with the tank wiring that the drawn core extracts (24 fF on each
+tank node) as estimated loads. No figure comes from the extraction itself,
+which signoff simulates finger by finger about five times slower
+(`signoff/pending` keeps that open), and none from the model, which is not
+built yet.
 
-Every device of these netlists runs the kit's quasi-static default
-(rfmode=0), which leaves the varactors without channel loss. The met rows are
-therefore optimistic. A redesign for the kit's non-quasi-static model is
-described in `doc/design_review.rst` (case A1) and has not replaced the first
-cut, so `signoff/pending` keeps the item open.
+No whole `.ci/run` of this commit has finished. The figures below come from
+the fresh-clone `.ci/run` of commit ebb7b01, which has the same circuits and
+benches but an older log check and `.spiceinit` writer. That run was stopped
+unfinished after about 60 minutes, with its ss_hot tuning bench failed on a
+half-written `.spiceinit` (see the design failures) and the ss_cold, ff_cold
+and remaining calibration runs unfinished. Where that run gave no figure, the
+table names the single-bench `signoff sim` run of this session that did, on
+the same circuits.
 
-| Row | Limit | Worst result | Where | Status |
-|---|---|---|---|---|
-| tuning_low | at most 11.8 GHz | 11.689 GHz | tt | met, schematic |
-| tuning_high | at least 12.4 GHz | 12.502 GHz | ss_hot | met, schematic |
-| kvco_mean | 0.5 to 1.6 GHz/V | 1.03 to 1.32 GHz/V | every band and corner | met, schematic |
-| kvco_peak | at most 2.5 GHz/V | 1.93 GHz/V | ss_cold | met, schematic |
-| typical_swing | 0.4 to 0.8 V | 0.611 V | tt | met, schematic |
-| calibrated_swing | 0.4 to 0.8 V | 0.503 to 0.662 V | ss_cold at -20 mV, ss_hot at +20 mV | met, schematic |
-| calibration_time | at most 400 ns | 220.5 ns, to the later of done and the swing's entry | ss_cold at -20 mV | met, schematic |
-| comparator_offset | within 20 mV | -9.0 to +10.3 mV (mean and 3 sigma, 30 samples) | tt | met, schematic |
-| power | at most 17 mW | 6.51 mW | tt | met, schematic |
-| buffer_swing | at least 300 mV | 344.9 mV | ss_cold | met, schematic |
-| phase_noise (stretch) | at most -100 dBc/Hz | -103.7 dBc/Hz, Leeson estimate | tt | met, schematic |
-| dac_carry (own row) | 0.5 to 1.5 LSB | 0.75 to 1.26 LSB (30 samples) | tt | met, schematic |
-| dac_full_scale (own row) | 1.6 to 2.1 mA | 1.733 to 1.761 mA | ss_cold to ff_cold | met, schematic |
-| model_agreement | at most 1 % | | | open, no model yet |
-| logic_failures, logic_checks, reset_unknowns | | | | open, no logic bench yet |
-| flow_violations, setup_slack, hold_slack | | | | open, no flow script yet |
+| Row | Limit | Result | Where | Run | Status |
+|---|---|---|---|---|---|
+| tuning_low | at most 11.8 GHz | 11.790 GHz, band 1 | tt | CI run | met, schematic |
+| tuning_high | at least 12.4 GHz | 12.505 GHz, band 1 | tt | CI run | met, schematic |
+| kvco_mean | 0.5 to 1.6 GHz/V | 0.84 to 0.98 GHz/V, bands 0, 1 and 7 | tt | CI run | met, schematic |
+| kvco_peak | at most 2.5 GHz/V | 1.79 GHz/V | tt | CI run | met, schematic |
+| typical_swing | 0.4 to 0.8 V | 0.658 V, code 21 | tt | CI run | met, schematic |
+| calibrated_swing | 0.4 to 0.8 V | 0.614 to 0.712 V | tt at -20 and +20 mV, ss_hot at -20 mV | CI run | met where run |
+| calibration_time | at most 400 ns | 215.3 ns | tt, ss_hot | CI run | met where run |
+| comparator_offset | within 20 mV | -14.8 to +16.4 mV (mean and 3 sigma, 30 samples) | tt | signoff sim offset at tt | met, schematic |
+| power | at most 17 mW | 5.20 mW | tt | CI run | met, schematic |
+| buffer_swing | at least 300 mV | 205.7 mV | ss_hot | signoff sim buffer at ss_hot | missed, in pending |
+| phase_noise (stretch) | at most -100 dBc/Hz | | tt | | not measured on the redesign |
+| dac_carry (own row) | 0.5 to 1.5 LSB | 0.94 to 1.16 LSB (30 samples) | tt | signoff run vco_core.toml | met, extracted |
+| dac_full_scale (own row) | 2.5 to 3.1 mA | 2.611 to 2.660 mA | all four corners | signoff run vco_core.toml | met, extracted |
 
-The same run gives these design figures. The tuning bench trims the tail
-twice with the real detector and replica, with the threshold moved by -20 mV
-and by +20 mV, and its final codes equal the codes that the whole circuit's
-calibration reached at every corner.
+At ss_cold and ff_cold the CI run judged bands 0, 1 and 7 at both threshold
+shifts (Kvco mean 0.87 to 1.10 GHz/V, peak at most 1.96 GHz/V), then band 2
+at ss_cold (11.712 to 12.501 GHz at code 18) and band 1 at ff_cold (11.729
+to 12.477 GHz at code 17), which cover at those codes. Their second final
+codes were still running when it was stopped. A `signoff sim` of the tuning
+bench at ss_hot on this commit met every tuning row there: band 2 covers
+11.752 to 12.436 GHz, Kvco mean 0.81 to 0.95 GHz/V, peak at most
+1.63 GHz/V, start code 16, trip code 21, tail Vsd 257 mV. Coverage margins are thin, 10 MHz at tt.
 
-| Corner | Start code | Trip code | Final codes at -20 / +20 mV | Covering band | Largest band step | Tail margin over Vdsat |
+The same CI run gives these design figures at tt, for the covering band 1.
+The start code is the least code whose small-signal conductance is negative,
+and the band step is small-signal at 0.6 V.
+
+| Corner | Start code | Trip code | Final codes at -20 / +20 mV | Covering band | Largest band step | Tail Vsd in the hold |
 |---|---|---|---|---|---|---|
-| tt | 13 | 19 | 18 / 21 | 2 | 115 MHz | 267 mV |
-| ss_cold | 12 | 18 | 17 / 20 | 3 | 136 MHz | 110 mV |
-| ss_hot | 15 | 21 | 20 / 23 | 3 | 132 MHz | 61 mV |
-| ff_cold | 11 | 17 | 17 / 19 | 2 | 99 MHz | 471 mV |
+| tt | 13 | 17 | 18 / 21 | 1 | 88 MHz | 456 mV |
 
-The noise bench reports a phase-slope Q of 8.5, a differential tank
-resistance of 787 ohm and a noise factor of 2.24 at the calibrated code. Its
-figure is a Leeson estimate from .noise with thermal noise only. ngspice has
-no periodic noise analysis, so flicker upconversion and tail noise near twice
-the carrier are left out.
+The drawn core (`doc/vco_core_layout.png`, made by `make layout-plot`)
+measures 6,560 um2. `signoff run signoff/vco_core.toml` found it DRC clean
+on the kit's deck (antenna and density rules are not run), matched by LVS,
+and met its DAC rows on the extraction. `make rules` finds no LU.b or
+wide-metal spacing violation on it.
 
-A calibration run covers 300 ns from reset, 70 ns past done. A whole
-`.ci/run` in a fresh clone took 38 minutes on 8 cores (279 CPU minutes) with
-a form of the tuning bench that ran its ngspice runs four at a time, which
-oversubscribed the cores. The tuning bench runs them one at a time again.
+A calibration run covers 250 ns from reset, 35 ns past done, and took 17 to
+25 minutes on a loaded machine. The first-cut CI took 38 minutes on 8
+cores. The redesign's CI did not finish within 45 minutes, so it runs well
+past the 30 minutes that the plan allows.
 
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
@@ -102,12 +108,25 @@ calibration:
 It runs `signoff sim` on the calibration bench at tt with the nominal
 threshold and prints the swing, the code, the settling time and the power.
 
-To run what CI runs (the logic build, `signoff run` on every configuration in
-`signoff/`, the logic's test bench and the tests of the measurement code):
+To run what CI runs (the logic build, the core's drawing, `signoff run` on
+every configuration in `signoff/`, the rule measure, the logic's test bench
+and the tests of the measurement code):
 
     make ci
 
 `bash .ci/run` installs the packages first and then calls `make ci`.
+
+To draw the core in Magic into `build/layout/vco_core.gds`:
+
+    make layout
+
+`layout/vco_core.tcl` keeps every device size in one table and stops if the
+table and `cells/vco_core.spice` disagree. `signoff run signoff/vco_core.toml`
+checks the drawing against the kit's rules and the schematic, extracts its
+capacitance and runs the tail DAC bench on the extraction. `make rules`
+measures the kit's LU.b rule and the wide-metal spacing rules on the GDS with
+`klovco/rules.py` and fails on any violation. `make layout-plot` redraws
+`doc/vco_core_layout.png`.
 
 ## Blocks
 
@@ -129,7 +148,8 @@ benches include it.
 The line is the one ideal element of the IP. It stands for a coplanar line
 outside the drawn core, and its ladder's cut-off lies above 300 GHz, so it
 follows a real line well past the third harmonic. Everything else is kit
-devices, with estimated wire loads on the nets between blocks.
+devices, with estimated wire loads on the nets between blocks and the drawn
+core's extracted tank wiring as estimated loads.
 
 ## Pins
 
