@@ -27,10 +27,13 @@ rrst rst_far rst_n 50
 ven en_far 0 pwl(0 0 {enable_at} 0 {enable_at + 50p} {vdd})
 ren en_far en 50
 
-* middle band
-vband0 band0_far 0 0
-vband1 band1_far 0 0
-vband2 band2_far 0 {vdd}
+* covering band of the corner, from the tuning bench
+* Tell the corners apart by their supply: band 1 at 1.2 and 1.32 V (tt, ff_cold), band 2 at 1.08 V (ss_hot, ss_cold)
+.param band0_level={vdd < 1.14 ? 0 : vdd}
+.param band1_level={vdd < 1.14 ? vdd : 0}
+vband0 band0_far 0 {band0_level}
+vband1 band1_far 0 {band1_level}
+vband2 band2_far 0 0
 rband0 band0_far band0 50
 rband1 band1_far band1 50
 rband2 band2_far band2 50
