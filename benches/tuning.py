@@ -25,6 +25,9 @@ END_HOLD = 2e-9
 # Frequency range that a band must cover, from the specification
 COVER_LOW, COVER_HIGH = 11.8e9, 12.4e9
 
+# Large-signal band ends less small-signal ones before any ramp, from band 1 at tt: the swing narrows the range
+PRIOR_OFFSETS = {"high": -40e6, "low": 70e6}
+
 
 def survey(settings):
     """Small-signal resonance of every band at the ends and the middle of the control range."""
@@ -48,13 +51,14 @@ def _resonance(arguments):
 def covering_guess(table, judged):
     """The band whose range, predicted from the small-signal survey, covers with the most margin.
 
-    Where large-signal ramps exist, their offset from the survey at each end corrects the prediction."""
+    Where large-signal ramps exist, their offset from the survey at each end corrects the prediction,
+    and before them the offsets seen at tt do."""
     offsets = {"high": [], "low": []}
     for band, figures in judged.items():
         offsets["high"].append(figures["high"] - table[band][CONTROL_LOW])
         offsets["low"].append(figures["low"] - table[band][CONTROL_HIGH])
-    high_offset = float(np.mean(offsets["high"])) if offsets["high"] else 0.0
-    low_offset = float(np.mean(offsets["low"])) if offsets["low"] else 0.0
+    high_offset = float(np.mean(offsets["high"])) if offsets["high"] else PRIOR_OFFSETS["high"]
+    low_offset = float(np.mean(offsets["low"])) if offsets["low"] else PRIOR_OFFSETS["low"]
     margins = {band: min(COVER_LOW - (table[band][CONTROL_HIGH] + low_offset),
                          table[band][CONTROL_LOW] + high_offset - COVER_HIGH) for band in range(BANDS)}
     return max(margins, key=margins.get)
