@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := $(BUILD)/layout/vco_core.gds
 
-.PHONY: all logic layout layout-plot rules test test-logic test-python typical signoff ci clean
+.PHONY: all logic layout layout-plot rules survey crossings test test-logic test-python typical signoff ci clean
 
 all: logic
 
@@ -42,6 +42,20 @@ rules: $(CORE_GDS) | $(BUILD)
 	cat $(BUILD)/rules.txt
 	grep -qx 'lu_b_violations = 0' $(BUILD)/rules.txt
 	grep -qx 'wide_spacing_violations = 0' $(BUILD)/rules.txt
+
+# Compare the bands' small-signal resonance on the schematic and on the extraction, at tt
+survey: $(CORE_GDS)
+	signoff extract signoff/vco_core.toml vco_core
+	mkdir -p $(BUILD)/survey
+	$(PYTHON) benches/survey.py | tee $(BUILD)/survey/survey.txt
+
+# Run each block's shortest bench at the crossings, outside CI (make -k keeps going past a miss)
+CROSSINGS := ff_hot,ss_bcs,ff_wcs
+crossings: logic layout
+	signoff sim crossings/vco_core.toml dac --corner $(CROSSINGS) --samples 10 --out $(BUILD)/crossings/dac
+	signoff sim crossings/klovco.toml offset --corner $(CROSSINGS) --samples 10 --out $(BUILD)/crossings/offset
+	signoff sim crossings/klovco.toml buffer --corner $(CROSSINGS) --out $(BUILD)/crossings/buffer
+	signoff sim crossings/klovco.toml tuning --corner ss_bcs,ff_wcs --out $(BUILD)/crossings/tuning
 
 # Run the logic's self-checking testbench
 test-logic: $(BUILD)/klovco_cal_tb.vvp
