@@ -64,12 +64,20 @@ xload outload out vdd 0 sg13g2_inv_1
 * Integrate with gear here: trap stopped one mismatch sample at tt with "timestep too small"
 * while the latch regenerated, and no 12 GHz tank runs in this bench
 .option method=gear
-.tran 20p {stop_at} 0 1n
 
+* half the supply, for the trip
+ehalf half 0 vdd 0 0.5
+
+* Stop the run at the trip, 0.5 to 0.9 us into its 1.35 us; the numbers repeat the .param lines
 * trip: first low output after the settling time
 * The output moves once a cycle, so the figure is high by up to 0.4 mV.
-.meas tran trip_time when v(out)={vdd/2} fall=1 td={settle}
-.meas tran offset_mv param='(ramp_start + (trip_time - settle)*(ramp_stop - ramp_start)/ramp_time)*1e3'
+.control
+stop when time > 100n when v(out) < 0.3
+tran 20p 1.35u 0 1n
+meas tran trip_time when v(out)=v(half) fall=1 td=100n
+let offset_mv = (-25m + (trip_time - 100n) * 50m / 1.25u) * 1e3
+print offset_mv
+.endc
 
-.save v(out) v(vthr) v(vdet) v(det) v(ref)
+.save v(out) v(half) v(vthr) v(vdet) v(det) v(ref)
 .end
