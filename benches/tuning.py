@@ -14,7 +14,9 @@ from klovco.core_bench import BANDS, THRESHOLD, circuit, transient, window_swing
 THRESHOLD_SHIFTS = {"lower_threshold": -0.02, "upper_threshold": 0.02}
 TRIM_CONTROL = 0.6
 SURVEY_CODE = 24
-WORKERS = 3
+# Run one simulation at a time under signoff run, which counts a command bench as one core;
+# TUNING_WORKERS=3 runs the bench alone three times as fast
+WORKERS = int(os.environ.get("TUNING_WORKERS", "1"))
 RETRIES = 2
 
 CONTROL_LOW, CONTROL_HIGH = 0.2, 1.0
