@@ -134,7 +134,9 @@ Findings
        0.18 um with fingers near 2.5 um. The pair grew to 18 um and the tail
        unit to 90 uA for the real tank, and the buffer pair, detector
        followers and band bank shrank to give the capacitance back.
-     - every row on the redesigned schematic, in the README's CI run
+     - every row on the redesigned schematic, in the runs that the README
+       names, and the varactor bench, which prints each varactor half's C
+       and Q at 12 GHz against vctrl
    * - A2
      - Calibration and the tuning bench's trims run only in band 4, while a
        die calibrates in the band that covers it, so the other bands' Kvco and
@@ -142,9 +144,11 @@ Findings
      - serious
      - Fixed. The tuning bench trims band 0, band 7 and the likeliest
        covering band at both threshold shifts, and judges each band's
-       coverage, Kvco and swing at its own final codes.
+       coverage, Kvco and swing at its own final codes. The calibration
+       bench runs in the band that covers at its corner, band 1 at tt and
+       ff_cold and band 2 at ss_hot and ss_cold.
      - tuning bench at every corner, rows tuning_low, tuning_high, kvco_mean
-       and kvco_peak
+       and kvco_peak, and row calibrated_swing
    * - A3
      - Capacitance-only extraction leaves out the tank path's series
        resistance. Each ohm in series acts as about 4.3 kohm in parallel.
@@ -170,10 +174,14 @@ Findings
      - The covering band is 2 at tt and 3 at the slow corners, which leaves
        about 12 fF of room at ff_cold for the extracted wiring.
      - minor
-     - Fixed on the schematic. The extraction's tank wiring (24 fF a node)
-       is in every bench as an estimated load, and the band bank's LSB is
-       6 fF. Which band covers at each corner is in the README.
-     - tuning bench's covering band at every corner
+     - Open. On the schematic with the extraction's tank wiring (24 fF a
+       node) as estimated loads, band 1 covers at tt and only band 0 lies
+       above it. The extraction itself runs 137 to 306 MHz higher at tt
+       (make survey, see the design failures), where band 4 would cover by
+       the large-signal offsets of the tt run. The benches keep the
+       schematic, so the bank was not moved.
+     - tuning bench's covering band at every corner and at the passives
+       crossings, and make survey
    * - A6
      - calibration.settle_ns counted only to the swing's last entry into the
        window, while trials kept moving the code and the swing until done.
