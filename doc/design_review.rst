@@ -174,12 +174,14 @@ Findings
      - The covering band is 2 at tt and 3 at the slow corners, which leaves
        about 12 fF of room at ff_cold for the extracted wiring.
      - minor
-     - Open. On the schematic with the extraction's tank wiring (24 fF a
-       node) as estimated loads, band 1 covers at tt and only band 0 lies
-       above it. The extraction itself runs 137 to 306 MHz higher at tt
-       (make survey, see the design failures), where band 4 would cover by
-       the large-signal offsets of the tt run. The benches keep the
-       schematic, so the bank was not moved.
+     - Open in part. The drawn core's extraction runs 137 to 306 MHz
+       above the schematic at tt (make survey, see the design failures),
+       so by the large-signal offsets of the tt tuning run band 4 covers
+       there, with three bands on each side. The benches run the schematic
+       with the extraction's tank wiring (24 fF a node) as estimated loads,
+       which counts the layout twice, and there band 1 covers at tt with
+       only band 0 above it. The bank was not moved, since centring it on
+       the schematic would leave the extraction with one band below.
      - tuning bench's covering band at every corner and at the passives
        crossings, and make survey
    * - A6
