@@ -18,9 +18,10 @@ rthr vthr_far vthr 1k
 * A copy of the core's master in place of the core at rest, which made the run three times longer
 xmaster iref iref vdd vdd sg13_lv_pmos w=6u l=0.25u
 
-* tank, 12 GHz differential sine through 50 ohm
+* tank, 12 GHz differential sine through the lines' 50 ohm
 * The swing steps from 0.5 to 0.7 V peak, across the trip near 0.6 V at tt. Each step is held
-* 8 ns, almost four times the 2.2 ns with which the follower gates return to vdet through rhigh.
+* 8 ns, four time constants of the hold node against the followers' conductance at the peaks.
+* That time constant is 2 ns, and halving the gate bias resistors left it unchanged.
 venvelope envelope 0 pwl(0 0 0.5n 0 1n {low_swing} {low_end} {low_swing} {low_end + 0.2n} {high_swing} {high_end} {high_swing})
 bsinep sinep 0 v = v(envelope) / 2 * sin(2 * pi * 12e9 * time)
 bsinen sinen 0 v = -v(envelope) / 2 * sin(2 * pi * 12e9 * time)
