@@ -11,14 +11,13 @@ from klovco import core_bench, measure, ngspice  # noqa: E402
 
 TARGET = 12.4e9
 TANK_SWING = 0.4
-RAMP_CODE = 22
 ACCURACY = 20e6
 
 
-def control_for(settings, generator):
-    """The first band, from the top, that reaches the target, and the control that gives it there."""
+def control_for(settings, generator, code):
+    """The first band, from the top, that reaches the target at this code, and the control that gives it there."""
     for band in range(core_bench.BANDS):
-        control, frequency, _ = core_bench.ramp_run(settings, generator, band, RAMP_CODE)
+        control, frequency, _ = core_bench.ramp_run(settings, generator, band, code)
         ngspice.progress(f"band {band}: {frequency.min() / 1e9:.3f} to {frequency.max() / 1e9:.3f} GHz")
         if frequency.max() < TARGET:
             raise measure.MeasureError(f"band {band} tops out at {frequency.max() / 1e9:.3f} GHz, under the target")
@@ -38,8 +37,14 @@ def main():
     generator = random.Random(settings["seed"])
     ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, seed {settings['seed']}")
 
+    # Find the code of the tank swing in the top band
+    # Ramp at that code, not a fixed one: at 22 the fast corners' larger swing pulled band 0 under the target.
+    finals, _ = core_bench.sar_trim(settings, generator, 0, 0.6, swing_to_clear=TANK_SWING, name="ramp_trim")
+    ramp_code = finals[None] - 1
+    ngspice.progress(f"band 0: code {ramp_code} gives the tank swing at 0.6 V")
+
     # Find band and control for the target frequency
-    band, control, slope = control_for(settings, generator)
+    band, control, slope = control_for(settings, generator, ramp_code)
     ngspice.progress(f"band {band} at {control:.3f} V, {slope / 1e9:.2f} GHz/V")
 
     # Trim the tail to the least code that gives the tank swing

@@ -142,7 +142,8 @@ Offset ramp stopped under trap
 Buffer short at ss_hot
    Cutting the buffer pair from 12 to 8 um gave each band 0.11 GHz back but
    left 205.7 mV at the outputs at ss_hot, under the 300 mV the
-   specification asks. Open: the row stays in signoff/pending.
+   specification asks. A second buffer stage fixed it (see Pair starved at
+   ss_hot under Output buffer).
 
 Pair drawn broken at ten fingers
    The layout script drew the 18 um pair in 10 fingers with a Metal3 strap
@@ -201,6 +202,33 @@ Tail in triode
    180 mV. The gate bias was raised to 0.75 of the supply, the highest that
    keeps the pair saturated at the output's trough, and the tail set to 4 mA
    with 160 ohm loads.
+
+Pair starved at ss_hot
+   The 8 um pair needed 0.78 V of gate drive for half a milliamp at ss_hot,
+   so the tail sat at 25 mV and carried 1.1 mA of its 4 mA. A wider pair
+   loads the tank, and a single stage that puts no more than 13 fF on each
+   tank node gains too little at 12.4 GHz to drive 50 fF. The buffer now has
+   two stages on one gate bias of 0.84 of the supply. A 6.9 um first stage,
+   neutralized by a 2 fF capacitor from each gate to the other side's drain,
+   drives an 18 um second stage through 600 fF. Both tails run in triode at
+   the slow corners on purpose, since a tail kept in saturation there leaves
+   the pairs too little current. Each tank node now sees 12.7 fF and 6.2 kohm
+   at ss_hot instead of 13.0 fF and 5.7 kohm.
+
+Buffer bench short of its frequency at ff_wcs
+   The buffer bench found its band by ramping the control at a fixed tail
+   code of 22. At fast MOS against slow passives the larger swing at that
+   code pulled band 0 down to 12.383 GHz, under the 12.4 GHz the bench
+   drives at, and the bench gave no value. It now ramps at the least code
+   that gives the tank 0.4 V in band 0, the code it measures at.
+
+Second pair in triode at the high supply
+   At fast MOS against slow passives, 1.32 V and -20 C, the second tail of
+   100 units carried so much current that the second stage's drains sat at
+   0.52 V under gates at 1.11 V. The pair ran in triode at the output's
+   troughs and the outputs swung 291.65 mV (buffer bench at ff_wcs, make
+   crossings). The second tail now has 85 units, which costs the slow
+   corners about 1 % of their swing, since their tails run in triode.
 
 Calibration logic and benches
 -----------------------------

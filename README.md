@@ -140,7 +140,7 @@ benches include it.
 | Line | `tline` | 50 ohm lumped ladder, 12 sections, 12.1 ps, Q of 12 at 12 GHz, far end shorted |
 | Peak detector | `peak_detector` | two AC-coupled NMOS followers on one hold node, and an exact replica with its gates at vthr |
 | Comparator | `comparator` | PMOS-input StrongARM latch with an SR latch, clocked by clk |
-| Buffer | `buffer` | AC-coupled NMOS pair, rppd loads, NMOS tail |
+| Buffer | `buffer` | two AC-coupled NMOS pairs with rppd loads and NMOS tails, the first neutralized |
 | Bias | `bias` | NMOS bias for the detector and buffer sinks, mirrored from iref |
 | Calibration logic | `rtl/klovco_cal.sv` | synchroniser, SAR state machine, margin code, fail flag |
 | Logic drive | `cells/klovco_logic.spice` | the logic in ngspice through d_cosim with Icarus, and kit inverters to the tail switches |
