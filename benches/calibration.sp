@@ -28,9 +28,9 @@ ven en_far 0 pwl(0 0 {enable_at} 0 {enable_at + 50p} {vdd})
 ren en_far en 50
 
 * covering band of the corner, from the tuning bench
-* Tell the corners apart by their supply: band 1 at 1.2 and 1.32 V (tt, ff_cold), band 2 at 1.08 V (ss_hot, ss_cold)
-.param band0_level={vdd < 1.14 ? 0 : vdd}
-.param band1_level={vdd < 1.14 ? vdd : 0}
+* Tell the corners apart by their supply: band 1 at 1.32 V (ff_cold), band 2 at 1.2 and 1.08 V (tt, ss_hot, ss_cold)
+.param band0_level={vdd > 1.26 ? vdd : 0}
+.param band1_level={vdd > 1.26 ? 0 : vdd}
 vband0 band0_far 0 {band0_level}
 vband1 band1_far 0 {band1_level}
 vband2 band2_far 0 0

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from klovco import core_bench, measure, ngspice  # noqa: E402
 
-BAND = 1
+BAND = 2
 CONTROL = 0.6
 OFFSET = 1e6
 BOLTZMANN = 1.380649e-23

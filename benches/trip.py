@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from klovco import core_bench, measure, ngspice  # noqa: E402
 from klovco.core_bench import THRESHOLD  # noqa: E402
 
-# Band 1 covers 11.8 to 12.4 GHz at tt, the corner of the mismatch samples
-BAND = 1
+# Band 2 covers 11.8 to 12.4 GHz at tt, the corner of the mismatch samples
+BAND = 2
 CONTROL = 0.6
 
 

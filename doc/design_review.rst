@@ -132,8 +132,10 @@ Findings
      - Fixed. The pair, varactors, band switches, detector followers and
        buffer pair carry rfmode=1. The varactors use gate lengths of 0.15 and
        0.18 um with fingers near 2.5 um. The pair grew to 18 um and the tail
-       unit to 90 uA for the real tank, and the buffer pair, detector
-       followers and band bank shrank to give the capacitance back.
+       unit to 90 uA for the real tank, and the detector followers and band
+       bank shrank to give the capacitance back. The buffer became two
+       stages, so that its smaller first pair still drives 300 mV into the
+       load at the slow corners.
      - every row on the redesigned schematic, in the runs that the README
        names, and the varactor bench, which prints each varactor half's C
        and Q at 12 GHz against vctrl
@@ -145,8 +147,8 @@ Findings
      - Fixed. The tuning bench trims band 0, band 7 and the likeliest
        covering band at both threshold shifts, and judges each band's
        coverage, Kvco and swing at its own final codes. The calibration
-       bench runs in the band that covers at its corner, band 1 at tt and
-       ff_cold and band 2 at ss_hot and ss_cold.
+       bench runs in the band that covers at its corner, band 2 at tt,
+       ss_hot and ss_cold and band 1 at ff_cold.
      - tuning bench at every corner, rows tuning_low, tuning_high, kvco_mean
        and kvco_peak, and row calibrated_swing
    * - A3
@@ -179,8 +181,8 @@ Findings
        so by the large-signal offsets of the tt tuning run band 4 covers
        there, with three bands on each side. The benches run the schematic
        with the extraction's tank wiring (24 fF a node) as estimated loads,
-       which counts the layout twice, and there band 1 covers at tt with
-       only band 0 above it. The bank was not moved, since centring it on
+       which counts the layout twice, and there band 2 covers at tt with
+       bands 0 and 1 above it. The bank was not moved, since centring it on
        the schematic would leave the extraction with one band below.
      - tuning bench's covering band at every corner and at the passives
        crossings, and make survey
