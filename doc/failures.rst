@@ -256,6 +256,22 @@ Power measure lost
    post script now takes the power from the saved supply current, weighted
    by time over the last 30 ns.
 
+Equal times in a calibration waveform
+   At ss_hot with the threshold moved by +20 mV, ngspice took steps under
+   1e-17 s around a logic event at 185 ns. wrdata prints 11 digits, so three
+   rows carried one time, and the post script refused the file as if it had
+   been joined from two runs. The reader now keeps the last of rows with
+   equal times and still refuses a time that steps back.
+
+Late start in the second trial at ss_hot
+   At ss_hot the tank does not start at code 16 in band 2, the search's
+   first trial, and when the second trial steps to 24 it grows from rest and
+   does not reach the threshold within the trial's 20 ns. The search then
+   reads 24 as failing, so both threshold shifts end at code 26 with 0.768 V
+   (CI run named in the README), inside the window but not following the
+   threshold. Open: a longer first trial or a kick at each trial's start is
+   a change to the logic and its timing.
+
 Trial too short near start-up
    A search trial of 10 ns read code 16 as short of the threshold at tt,
    because the tank had not grown from its kick by then. Trials in the

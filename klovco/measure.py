@@ -39,8 +39,13 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: a value is not finite")
 
     # Refuse a scale that steps back, as a file joined from two runs would
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: {names[0]} does not rise on every row")
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: {names[0]} steps back")
+
+    # Keep the last of rows whose scale is equal as printed
+    # ngspice takes steps under 1e-17 s around a logic event, which wrdata's 11 digits print as one time.
+    table = table[np.append(steps > 0, True)]
     return {name: table[:, column] for column, name in enumerate(names)}
 
 

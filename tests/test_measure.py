@@ -111,6 +111,24 @@ def test_garbled_wrdata_fails(tmp_path):
         measure.read_wrdata(path)
 
 
+def test_wrdata_stepping_back_fails(tmp_path):
+    time, values = sine()
+    time[200] = time[150]
+    path = write_wrdata(tmp_path / "wave.txt", {"time": time, "v(tankp)": values})
+    with pytest.raises(measure.MeasureError, match="steps back"):
+        measure.read_wrdata(path)
+
+
+def test_wrdata_keeps_last_of_equal_times(tmp_path):
+    time, values = sine()
+    time[101] = time[100]
+    values[100] = 5.0
+    table = measure.read_wrdata(write_wrdata(tmp_path / "wave.txt", {"time": time, "v(tankp)": values}))
+    assert len(table["time"]) == len(time) - 1
+    assert 5.0 not in table["v(tankp)"]
+    assert np.all(np.diff(table["time"]) > 0)
+
+
 def test_wrdata_without_header_fails(tmp_path):
     time, values = sine()
     path = write_wrdata(tmp_path / "wave.txt", {"time": time, "v(tankp)": values})
