@@ -28,67 +28,101 @@ code, and so leaves every die with a differential peak swing inside 0.4 to
 
 ## Results
 
-The core now runs with rfmode=1 (the kit's non-quasi-static model) on every
-device of the tank's path: pair, varactors, band switches, detector followers
-and buffer pair. The blocks were simulated from their schematic netlists in
-`cells/`, with the tank wiring that the drawn core extracts (24 fF on each
-tank node) as estimated loads. No figure comes from the extraction itself,
-which signoff simulates finger by finger about five times slower
-(`signoff/pending` keeps that open), and none from the model, which is not
-built yet.
+Every device on the tank's path runs with rfmode=1, the kit's
+non-quasi-static model: pair, varactors, band switches, detector followers
+and the buffer's first pair. The benches of the whole circuit simulate the
+blocks' schematic netlists in `cells/`, with the tank wiring that the drawn
+core extracts (24 fF on each tank node) as estimated loads. The DAC rows run
+on the extracted core. No bench of the whole circuit runs the extraction,
+which signoff simulates finger by finger about five times slower (item
+extracted-benches in `signoff/pending`), and no figure comes from the model,
+which is not built yet.
 
-No whole `.ci/run` of this commit has finished. The figures below come from
-the fresh-clone `.ci/run` of commit ebb7b01, which has the same circuits and
-benches but an older log check and `.spiceinit` writer. That run was stopped
-unfinished after about 60 minutes, with its ss_hot tuning bench failed on a
-half-written `.spiceinit` (see the design failures) and the ss_cold, ff_cold
-and remaining calibration runs unfinished. Where that run gave no figure, the
-table names the single-bench `signoff sim` run of this session that did, on
-the same circuits.
+The figures below come from the fresh-clone `.ci/run` of commit 324dda6,
+called the CI run here. It ended SIGNOFF OPEN on the whole circuit, with
+only the items of `signoff/pending` failing, and SIGNOFF PASS on the core.
 
-| Row | Limit | Result | Where | Run | Status |
-|---|---|---|---|---|---|
-| tuning_low | at most 11.8 GHz | 11.790 GHz, band 1 | tt | CI run | met, schematic |
-| tuning_high | at least 12.4 GHz | 12.505 GHz, band 1 | tt | CI run | met, schematic |
-| kvco_mean | 0.5 to 1.6 GHz/V | 0.84 to 0.98 GHz/V, bands 0, 1 and 7 | tt | CI run | met, schematic |
-| kvco_peak | at most 2.5 GHz/V | 1.79 GHz/V | tt | CI run | met, schematic |
-| typical_swing | 0.4 to 0.8 V | 0.658 V, code 21 | tt | CI run | met, schematic |
-| calibrated_swing | 0.4 to 0.8 V | 0.614 to 0.712 V | tt at -20 and +20 mV, ss_hot at -20 mV | CI run | met where run |
-| calibration_time | at most 400 ns | 215.3 ns | tt, ss_hot | CI run | met where run |
-| comparator_offset | within 20 mV | -14.8 to +16.4 mV (mean and 3 sigma, 30 samples) | tt | signoff sim offset at tt | met, schematic |
-| power | at most 17 mW | 5.20 mW | tt | CI run | met, schematic |
-| buffer_swing | at least 300 mV | 205.7 mV | ss_hot | signoff sim buffer at ss_hot | missed, in pending |
-| phase_noise (stretch) | at most -100 dBc/Hz | | tt | | not measured on the redesign |
-| dac_carry (own row) | 0.5 to 1.5 LSB | 0.94 to 1.16 LSB (30 samples) | tt | signoff run vco_core.toml | met, extracted |
-| dac_full_scale (own row) | 2.5 to 3.1 mA | 2.611 to 2.660 mA | all four corners | signoff run vco_core.toml | met, extracted |
+| Row | Limit | Result | Corner of the worst | Status |
+|---|---|---|---|---|
+| tuning_low | at most 11.8 GHz | 11.719 to 11.764 GHz | ff_cold | met, schematic |
+| tuning_high | at least 12.4 GHz | 12.421 to 12.491 GHz | tt | met, schematic |
+| kvco_mean | 0.5 to 1.6 GHz/V | 0.809 to 1.094 GHz/V | ss_hot | met, schematic |
+| kvco_peak | at most 2.5 GHz/V | 1.419 to 1.935 GHz/V | ss_cold | met, schematic |
+| typical_swing | 0.4 to 0.8 V | 0.652 V, code 20 | tt | met, schematic |
+| calibrated_swing | 0.4 to 0.8 V | 0.471 to 0.768 V, 8 runs | ff_cold at -20 mV, ss_hot | met, schematic |
+| calibration_time | at most 400 ns | 215.3 to 224.7 ns, 8 runs | ff_cold at -20 mV | met, schematic |
+| comparator_offset | within 20 mV | -14.8 to +16.4 mV at the worst corner, mean and 3 sigma of 30 samples | tt | met, schematic |
+| power | at most 17 mW | 9.77 mW | tt | met, schematic |
+| buffer_swing | at least 300 mV | 334.1 to 391.1 mV | ss_hot | met, schematic |
+| phase_noise (stretch) | at most -100 dBc/Hz | -102.3 dBc/Hz, Leeson estimate from .noise | tt | met, schematic |
+| detector_swing_mismatch (own row) | sigma at most 11 mV | 1.93 to 2.29 mV, sigma of 30 samples at tt and ss_hot | tt | met, schematic |
+| trip_code_mismatch (own row) | 10 to 29 | 18 to 19, 3 samples | tt | met, schematic |
+| dac_carry (own row) | 0.5 to 1.5 LSB | 0.94 to 1.16 LSB, 30 samples | tt | met, extracted |
+| dac_full_scale (own row) | 2.5 to 3.1 mA | 2.611 to 2.660 mA | ss_cold | met, extracted |
 
-At ss_cold and ff_cold the CI run judged bands 0, 1 and 7 at both threshold
-shifts (Kvco mean 0.87 to 1.10 GHz/V, peak at most 1.96 GHz/V), then band 2
-at ss_cold (11.712 to 12.501 GHz at code 18) and band 1 at ff_cold (11.729
-to 12.477 GHz at code 17), which cover at those codes. Their second final
-codes were still running when it was stopped. A `signoff sim` of the tuning
-bench at ss_hot on this commit met every tuning row there: band 2 covers
-11.752 to 12.436 GHz, Kvco mean 0.81 to 0.95 GHz/V, peak at most
-1.63 GHz/V, start code 16, trip code 21, tail Vsd 257 mV. Coverage margins are thin, 10 MHz at tt.
+The calibration bench runs each corner in its covering band, band 2 at tt,
+ss_hot and ss_cold and band 1 at ff_cold. At ss_hot both threshold shifts
+end at code 26 with 0.768 V, because the second trial of the search starts
+the tank from rest and reads as failing (see the design failures).
 
-The same CI run gives these design figures at tt, for the covering band 1.
-The start code is the least code whose small-signal conductance is negative,
-and the band step is small-signal at 0.6 V.
+The tuning bench of the same run gives these design figures, for the
+covering band of each corner. The start code is the least code whose
+small-signal conductance is negative, and the band step is small-signal at
+0.6 V. The final codes come from the calibration bench at the -20 and
++20 mV threshold shifts.
 
-| Corner | Start code | Trip code | Final codes at -20 / +20 mV | Covering band | Largest band step | Tail Vsd in the hold |
+| Corner | Covering band | Start code | Trip code | Final codes | Largest band step | Tail Vsd in the hold |
 |---|---|---|---|---|---|---|
-| tt | 13 | 17 | 18 / 21 | 1 | 88 MHz | 456 mV |
+| tt | 2 | 13 | 18 | 19 / 21 | 88 MHz | 456 mV |
+| ss_hot | 2 | 16 | 21 | 26 / 26 | 99 MHz | 257 mV |
+| ss_cold | 2 | 13 | 17 | 18 / 20 | 99 MHz | 297 mV |
+| ff_cold | 1 | 11 | 16 | 17 / 19 | 77 MHz | 654 mV |
+
+These figures come from the schematic with estimated loads. The drawn
+core's extraction runs 137 to 306 MHz higher at tt (`make survey`, run once
+on the present core), so the extracted core would cover in band 4 at tt.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at three more corners,
+once and outside CI, with `signoff sim` on the configurations in
+`crossings/`. The slow and cold crossing is the sign-off corner ss_cold.
+Every bench that ran met its rows there.
+
+| Crossing | Corner | Comparator offset, 10 samples | Tuning | Buffer |
+|---|---|---|---|---|
+| fast MOS, hot, low supply | ff_hot, bcs passives, 1.08 V, 85 C | -11.4 / +16.4 mV | not run | 334.4 mV |
+| slow MOS, fast passives | ss_bcs, 1.08 V, 85 C | -12.2 / +17.2 mV | band 4, 11.777 to 12.462 GHz, Kvco mean 0.87 to 0.99 GHz/V, peak 1.68 GHz/V | 308.2 mV |
+| fast MOS, slow passives | ff_wcs, 1.32 V, -20 C | -12.4 / +17.4 mV | band 0, 11.703 to 12.424 GHz, Kvco mean 0.82 to 0.96 GHz/V, peak 1.88 GHz/V | 336.6 mV |
+
+The DAC bench on the extracted core gave a full scale of 2.639 to 2.686 mA
+and a major carry of 0.93 to 1.14 LSB over the three crossings, 10 samples
+each. The DAC and offset crossings ran on the present core and detector.
+The tuning crossings ran with the present buffer's first stage, before the
+second tail dropped from 100 to 85 units, which the tank does not see. The
+first buffer crossing at ff_wcs gave 291.65 mV, which led to that change.
+
+### The drawn core
 
 The drawn core (`doc/vco_core_layout.png`, made by `make layout-plot`)
-measures 6,560 um2. `signoff run signoff/vco_core.toml` found it DRC clean
-on the kit's deck (antenna and density rules are not run), matched by LVS,
-and met its DAC rows on the extraction. `make rules` finds no LU.b or
-wide-metal spacing violation on it.
+measures 6,560 um2. In the CI run `signoff run signoff/vco_core.toml` found
+it DRC clean on the kit's deck (antenna and density rules are not run),
+matched by LVS, met its DAC rows on the extraction and caught both planted
+faults. `make rules` found no LU.b or wide-metal spacing violation on it.
 
-A calibration run covers 250 ns from reset, 35 ns past done, and took 17 to
-25 minutes on a loaded machine. The first-cut CI took 38 minutes on 8
-cores. The redesign's CI did not finish within 45 minutes, so it runs well
-past the 30 minutes that the plan allows.
+The varactor bench prints each varactor half's C and Q at 12 GHz for vctrl
+from 0.2 to 1.0 V. Run once with `signoff sim` at tt, the short half
+(26 um, 0.15 um) gives 29.0 to 47.2 fF with Q of 8.9 to 11.2, and the long
+half (18 um, 0.18 um) 22.0 to 42.3 fF with Q of 6.2 to 10.6.
+
+### CI time
+
+The CI run took 45 minutes on 8 cores, 44 of them in `signoff run` on the
+whole circuit. The tuning bench at each corner ran its searches one at a
+time for 27 to 39 minutes and set the critical path with the last
+calibration runs, each of which took 14 to 16 minutes. A 3 ps step in the
+calibration bench saved only 3 % of its time, so the step is not the cost.
+The plan allows 30 minutes.
 
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
@@ -127,6 +161,20 @@ capacitance and runs the tail DAC bench on the extraction. `make rules`
 measures the kit's LU.b rule and the wide-metal spacing rules on the GDS with
 `klovco/rules.py` and fails on any violation. `make layout-plot` redraws
 `doc/vco_core_layout.png`.
+
+To run one bench at one corner:
+
+    signoff sim signoff/klovco.toml tuning --corner tt
+
+The tuning bench runs its searches one at a time, as `signoff run` expects of
+a command bench. When you run it alone, `TUNING_WORKERS=3` runs three at once.
+The varactor bench prints each varactor half's C and Q at 12 GHz against
+vctrl and judges no row.
+
+Two targets run outside CI. `make survey` extracts the drawn core and
+compares its small-signal resonance with the schematic's in every band at tt.
+`make crossings` runs each block's shortest bench at the crossings that
+`crossings/` adds to the sign-off corners.
 
 ## Blocks
 
