@@ -38,7 +38,7 @@ def main():
     ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, seed {settings['seed']}")
 
     # Find the code of the tank swing in the top band
-    # Ramp at that code, not a fixed one: at 22 the fast corners' larger swing pulled band 0 under the target.
+    # Ramp at that code rather than a fixed one, since code 22 at the fast corners pulled band 0 under the target
     finals, _ = core_bench.sar_trim(settings, generator, 0, 0.6, swing_to_clear=TANK_SWING, name="ramp_trim")
     ramp_code = finals[None] - 1
     ngspice.progress(f"band 0: code {ramp_code} gives the tank swing at 0.6 V")

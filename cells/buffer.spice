@@ -37,6 +37,7 @@ xfirsttail firsttail nbias vss vss sg13_lv_nmos w=320u l=0.5u ng=40
 * 20 x 20 um, 600 fF: twenty times the second stage's gate load
 xcmiddlep middlep secondgatep cap_cmim w=20u l=20u
 xcmiddlen middlen secondgaten cap_cmim w=20u l=20u
+* 10 kohm from the shared gate bias: coupling pole near 27 MHz
 xrsecondp gatebias secondgatep vss rppd w=0.5u l=20u b=0
 xrsecondn gatebias secondgaten vss rppd w=0.5u l=20u b=0
 

@@ -42,7 +42,7 @@ Findings
      - serious
      - DAC LSB of 60 uA so the trip code is 10 or more, and the window judged
        on the whole circuit's calibrated swing. The redesign starts at code
-       13 against a trip code of 17 at tt, not at 0.4 of it, and the window
+       13 against a trip code of 18 at tt, not at 0.4 of it, and the window
        holds there (tuning and calibration benches in the CI run that the
        README names).
      - row calibrated_swing at every corner, design figures trip_code and

@@ -212,8 +212,16 @@ Pair starved at ss_hot
    neutralized by a 2 fF capacitor from each gate to the other side's drain,
    drives an 18 um second stage through 600 fF. Both tails run in triode at
    the slow corners on purpose, since a tail kept in saturation there leaves
-   the pairs too little current. Each tank node now sees 12.7 fF and 6.2 kohm
-   at ss_hot instead of 13.0 fF and 5.7 kohm.
+   the pairs too little current. An AC run of the buffer's input at
+   12.4 GHz and ss_hot puts 12.7 fF and 6.2 kohm on each tank node instead
+   of 13.0 fF and 5.7 kohm, and 13.4 fF instead of 14.2 fF at tt.
+
+Band 0 short at ff_wcs
+   With the single-stage buffer, the tuning bench at fast MOS against slow
+   passives found no covering band. Band 0 reached 11.682 to 12.397 GHz,
+   3 MHz under tuning_high. The two-stage buffer's lighter input raised it
+   to 11.703 to 12.424 GHz (make crossings), and band 2 took over from
+   band 1 as the covering band at tt.
 
 Buffer bench short of its frequency at ff_wcs
    The buffer bench found its band by ramping the control at a fixed tail

@@ -80,7 +80,8 @@ small-signal conductance is negative, and the band step is small-signal at
 
 These figures come from the schematic with estimated loads. The drawn
 core's extraction runs 137 to 306 MHz higher at tt (`make survey`, run once
-on the present core), so the extracted core would cover in band 4 at tt.
+on the present core with the earlier single-stage buffer on both sides), so
+the extracted core would cover in band 4 at tt.
 
 ### Crossings
 
