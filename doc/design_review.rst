@@ -88,8 +88,9 @@ Findings
      - minor
      - Each bench has a time limit, the maximum step is 2 ps and the kick is
        one-shot. With rfmode=1 the fresh-clone CI run that the README names
-       took 45 minutes on 8 cores, past the 30 minutes that the plan
-       allows, with the tuning bench's serial searches on the critical path.
+       took 42 minutes on 8 cores, past the 30 minutes that the plan
+       allows, with the tuning bench's serial searches and the calibration
+       runs on the critical path.
      - the timings in the README
    * - R10
      - The plan stated a tank Q of 8 against Rp omega C0 of 6.

@@ -38,8 +38,9 @@ which signoff simulates finger by finger about five times slower (item
 extracted-benches in `signoff/pending`), and no figure comes from the model,
 which is not built yet.
 
-The figures below come from the fresh-clone `.ci/run` of commit 324dda6,
-called the CI run here. It ended SIGNOFF OPEN on the whole circuit, with
+The figures below come from the fresh-clone `.ci/run` of commit a2775e0,
+called the CI run here. The run of commit 324dda6, which differs only in
+comments and documents, gave the same figures. It ended SIGNOFF OPEN on the whole circuit, with
 only the items of `signoff/pending` failing, and SIGNOFF PASS on the core.
 
 | Row | Limit | Result | Corner of the worst | Status |
@@ -118,10 +119,11 @@ half (18 um, 0.18 um) 22.0 to 42.3 fF with Q of 6.2 to 10.6.
 
 ### CI time
 
-The CI run took 45 minutes on 8 cores, 44 of them in `signoff run` on the
-whole circuit. The tuning bench at each corner ran its searches one at a
-time for 27 to 39 minutes and set the critical path with the last
-calibration runs, each of which took 14 to 16 minutes. A 3 ps step in the
+The CI run took 42 minutes on 8 cores, almost all of them in `signoff run`
+on the whole circuit. The tuning bench at each corner ran its searches one
+at a time for 26 to 37 minutes. The nine calibration runs took 12 to 18
+minutes each, and the last of them, which started once a core was free,
+ended the run. A 3 ps step in the
 calibration bench saved only 3 % of its time, so the step is not the cost.
 The plan allows 30 minutes.
 
