@@ -8,12 +8,14 @@ MAGIC    ?= magic
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 BUILD := build
+comma := ,
+space := $(subst ,, )
 LOGIC := rtl/klovco_cal.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := $(BUILD)/layout/vco_core.gds
 
-.PHONY: all logic layout layout-plot rules survey crossings test test-logic test-python typical signoff ci clean
+.PHONY: all logic layout layout-plot rules survey crossings flow model-parameters model-records datasheet-plots test test-logic logic-bench test-python typical signoff ci clean
 
 all: logic
 
@@ -36,12 +38,9 @@ $(CORE_GDS): layout/vco_core.tcl cells/vco_core.spice
 layout-plot: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/vco_core_layout.png
 
-# Measure LU.b and the wide-metal spacing on the drawn core, and fail on any violation
+# Measure LU.b and the wide-metal spacing on the drawn core; signoff judges the rules bench's figures
 rules: $(CORE_GDS) | $(BUILD)
-	$(KLAYOUT_PYTHON) klovco/rules.py $(CORE_GDS) vco_core > $(BUILD)/rules.txt
-	cat $(BUILD)/rules.txt
-	grep -qx 'lu_b_violations = 0' $(BUILD)/rules.txt
-	grep -qx 'wide_spacing_violations = 0' $(BUILD)/rules.txt
+	$(KLAYOUT_PYTHON) klovco/rules.py $(CORE_GDS) vco_core
 
 # Compare the bands' small-signal resonance on the schematic and on the extraction, at tt
 survey: $(CORE_GDS)
@@ -57,12 +56,62 @@ crossings: logic layout
 	signoff sim crossings/klovco.toml buffer --corner $(CROSSINGS) --out $(BUILD)/crossings/buffer
 	signoff sim crossings/klovco.toml tuning --corner ss_bcs,ff_wcs --out $(BUILD)/crossings/tuning
 
-# Run the logic's self-checking testbench
-test-logic: $(BUILD)/klovco_cal_tb.vvp
-	$(VVP) -n $<
+# Take the logic through ORFS and time it at the slow and fast corners
+flow:
+	bash flow/run.sh
+
+# Model fits and parameters, records and the datasheet's inputs
+MODEL_FITS ?= $(BUILD)/model/fits
+MODEL_PARAMETERS ?= model/parameters
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+RECORDS ?= $(BUILD)/model/records
+DATASHEET_CALIBRATION ?= $(BUILD)/datasheet/calibration
+DATASHEET_DOC ?= doc
+CALIBRATION_WAVES := $(DATASHEET_CALIBRATION)/spec/calibration/tt_thr_offset_0.0/calibration.txt
+
+# Fit the model at every corner through signoff, and write its parameter files (committed)
+model-parameters:
+	MODEL_WORKERS=2 signoff sim signoff/klovco.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 4 --out $(MODEL_FITS)
+	$(PYTHON) model/collect_parameters.py $(MODEL_FITS) $(MODEL_PARAMETERS)
+
+# Run the Icarus model over every band, code and vctrl at each corner, about 2 minutes on 2 cores
+model-records: $(RECORDS)/summary.txt
+
+$(RECORDS)/summary.txt: model/records.py model/klovco_model.sv model/klovco_model_table.sv \
+		$(foreach corner,$(MODEL_CORNERS),$(MODEL_PARAMETERS)/$(corner).txt)
+	$(PYTHON) model/records.py $(MODEL_PARAMETERS) $(RECORDS) $(MODEL_CORNERS)
+
+# Draw tuning.png, swing.png and calibration.png into doc/, committed
+# Remake the model records when the model or its parameters change. Take the transistor points from
+# MODEL_FITS as make model-parameters left them. Take the calibration run in DATASHEET_CALIBRATION
+# if it is there, else run it at tt (12 to 18 minutes on one core); delete it to draw a new one.
+datasheet-plots: $(RECORDS)/summary.txt $(CALIBRATION_WAVES)
+	$(PYTHON) doc/plots.py $(RECORDS) $(MODEL_FITS) $(CALIBRATION_WAVES) $(DATASHEET_DOC)
+
+$(CALIBRATION_WAVES):
+	$(MAKE) logic
+	signoff sim signoff/klovco.toml calibration --corner tt --at thr_offset=0 --out $(DATASHEET_CALIBRATION)
+	test -f $@
+
+# Run the logic's self-checking testbench and its reset test, which need no model
+# A crash or a $fatal prints no figure line, so grep fails on it too
+test-logic: $(BUILD)/klovco_cal_tb.vvp $(BUILD)/klovco_reset_tb.vvp
+	$(VVP) -n $(BUILD)/klovco_cal_tb.vvp | tee $(BUILD)/klovco_cal_tb.txt
+	grep -qx 'failures = 0' $(BUILD)/klovco_cal_tb.txt
+	$(VVP) -n $(BUILD)/klovco_reset_tb.vvp | tee $(BUILD)/klovco_reset_tb.txt
+	grep -qx 'reset_unknowns = 0' $(BUILD)/klovco_reset_tb.txt
 
 $(BUILD)/klovco_cal_tb.vvp: rtl/klovco_cal_tb.sv $(LOGIC) | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s klovco_cal_tb -o $@ $^
+
+$(BUILD)/klovco_reset_tb.vvp: rtl/klovco_reset_tb.sv $(LOGIC) | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s klovco_reset_tb -o $@ $^
+
+# Run the logic benches around the model at every corner's parameters, as signoff does
+logic-bench:
+	$(PYTHON) benches/logic.py
+	grep -qx 'failures = 0' $(BUILD)/logic/figures.txt
+	grep -qx 'reset_unknowns = 0' $(BUILD)/logic/figures.txt
 
 # Test the measurement code
 test-python:
@@ -80,11 +129,13 @@ signoff: logic layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-ci: all signoff rules test
+ci: all signoff test
 
 $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(BUILD)/klovco_cal.vvp $(BUILD)/klovco_cal_tb.vvp
+	rm -f $(BUILD)/klovco_cal.vvp $(BUILD)/klovco_cal_tb.vvp $(BUILD)/klovco_reset_tb.vvp
+	rm -f $(BUILD)/klovco_cal_tb.txt $(BUILD)/klovco_reset_tb.txt
+	rm -rf $(BUILD)/logic
 	rm -rf $(BUILD)/layout

@@ -5,8 +5,8 @@
 .param vdd=1.2
 .param enable_at=10n
 .param kick_at=36n
-* 3 to 5 uA for 20 ps, drawn from the run's seed
-.param kick_amp={4u + 1u*unif(0, 1)}
+* 4 uA for 20 ps, the same in every run
+.param kick_amp=4u
 
 * supplies and references
 vsupply vdd_source 0 {vdd}
@@ -38,8 +38,11 @@ rband0 band0_far band0 50
 rband1 band1_far band1 50
 rband2 band2_far band2 50
 
-* one-shot start-up kick into one tank node
-ikick 0 xdut.tankp pwl(0 0 {kick_at} 0 {kick_at + 5p} {kick_amp} {kick_at + 25p} {kick_amp} {kick_at + 30p} 0)
+* start-up kick into one tank node every 5 ns: 0.1 fC, about 0.5 mV on the node's 0.2 pF,
+* a few times its kT/C noise
+* Repeat it as the noise would be there: a trial above the start code may follow one below it,
+* and a single kick left that trial to start from rest
+ikick 0 xdut.tankp pulse(0 {kick_amp} {kick_at} 5p 5p 20p 5n)
 
 xdut vdd 0 vctrl band0 band1 band2 iref vdet vthr clk rst_n en outp outn
 + code0 code1 code2 code3 code4 done fail klovco

@@ -73,8 +73,13 @@ Findings
      - A symmetric deck may never start, or start late and lose the 0.2 V end
        of the control ramp.
      - minor
-     - A seeded one-shot kick in every oscillating bench, and vctrl held
-       10 ns at 0.2 V before the ramp. No bench uses trnoise.
+     - A kick in every oscillating bench, seeded in the command benches
+       and fixed in the calibration deck, and vctrl held 10 ns at
+       0.2 V before the ramp. No bench uses trnoise. The calibration bench
+       repeats its kick every 5 ns, as the tank's noise would be there at
+       every trial, since a single kick left a trial above the start code
+       that followed one below it to grow from rest (see the design
+       failures).
      - tuning and calibration benches
    * - R8
      - The margin code wrapped from 31 to 0, and a comparator stuck at pass
@@ -86,11 +91,12 @@ Findings
    * - R9
      - CI time closes only at 1 ms a time step.
      - minor
-     - Each bench has a time limit, the maximum step is 2 ps and the kick is
-       one-shot. With rfmode=1 the fresh-clone CI run that the README names
-       took 42 minutes on 8 cores, past the 30 minutes that the plan
-       allows, with the tuning bench's serial searches and the calibration
-       runs on the critical path.
+     - Each bench has a time limit, the maximum step is 2 ps and each kick
+       lasts 20 ps. With rfmode=1, the model bench and its planted fault,
+       the fresh-clone CI run that the README names took 55 minutes on 8
+       cores, past the 30 minutes that the plan allows. The calibration,
+       tuning and model benches fill the cores, and the fault's model runs
+       follow them.
      - the timings in the README
    * - R10
      - The plan stated a tank Q of 8 against Rp omega C0 of 6.

@@ -275,10 +275,24 @@ Late start in the second trial at ss_hot
    At ss_hot the tank does not start at code 16 in band 2, the search's
    first trial, and when the second trial steps to 24 it grows from rest and
    does not reach the threshold within the trial's 20 ns. The search then
-   reads 24 as failing, so both threshold shifts end at code 26 with 0.768 V
-   (CI run named in the README), inside the window but not following the
-   threshold. Open: a longer first trial or a kick at each trial's start is
-   a change to the logic and its timing.
+   read 24 as failing, so both threshold shifts ended at code 26 with
+   0.768 V in the CI run of a2775e0, inside the window but not following the
+   threshold. The cause was the bench. Its single kick at 36 ns stood in for
+   the tank's noise, but noise is there at every trial, and without it the
+   simulated tank had to grow from numerical rest. The calibration bench now
+   kicks the tank every 5 ns with 0.1 fC, about 0.5 mV on the node's
+   0.2 pF. The CI run that the README names then ends at ss_hot at code 22
+   with 0.614 V for the lower threshold and at code 24 with 0.646 V for the
+   upper one.
+
+Kick amplitude never drawn
+   The calibration deck meant to draw its kick between 3 and 5 uA from the
+   run's seed with 4u + 1u*unif(0, 1). ngspice's unif varies its nominal
+   value by a relative amount, so with a nominal of 0 it always gives 0,
+   as a one-line ngspice run showed. Every run kicked with 4 uA, the
+   earlier CI runs included. The deck now states 4 uA, and the CI run that
+   the README names gave the same figures as before. The command benches
+   draw their kicks in Python from the seed.
 
 Trial too short near start-up
    A search trial of 10 ns read code 16 as short of the threshold at tt,
@@ -290,3 +304,46 @@ Noise contributions misread
    match the header, which the reader refused. The noise bench writes an
    ASCII raw file instead and checks that the devices' contributions add up
    to the total.
+
+Model
+-----
+
+Swing fitted with a switching pair
+   The first model limited the swing by a tanh pair that switches fully at
+   large swing, so its swing rose almost linearly with code. The model bench
+   at ss_hot missed the transistors by 45 mV. The transistors' swing squared
+   rises by the same amount at every code above the start, about
+   0.060 V squared a code at tt, as a pair limited by its cubic term gives.
+   The model now takes the pair's current as gm A - 3/4 g3 A cubed, and the
+   largest swing error of the fit fell to 0.9 mV at ss_hot.
+
+Tank loss fitted from a poor start
+   At ss_hot the tank's small-signal conductance with the pair at code 31 is
+   only -0.48 mS, so the fit's first guess of the pair put the start code
+   near 29 and every swing at zero, and it never moved. The fit now starts
+   from a straight line through the swing squared against current, which
+   gives the start current and the slope directly.
+
+Control voltage ripple
+   vctrl carries the tank's second harmonic through the varactors, about
+   50 mV at the node, so reading it at each cycle's middle gave no cycles
+   within 20 mV of 0.2 V. The model bench averages vctrl over each cycle.
+
+Varactor well fault too small for a model row
+   The first planted fault for a model figure tied the varactors' n-well to
+   vdd. In a model bench run at tt it moved the fitted middle of the C-V
+   curve from 0.473 to 0.534 V, inside the 0.441 to 0.536 V that the four
+   corners span without it, and the model still agreed with the transistors
+   within 0.46 %. No row on a model figure could catch it and hold at every
+   corner, so the planted fault became a doubled band bit 2 capacitor, which
+   the band_step row catches.
+
+Strings in an Icarus case
+   Icarus 13 refused a case statement on the parameter names that the
+   model reads, with an operand width error at run time. The model's loader
+   compares the names in an if chain instead.
+
+Datasheet plot looked for the wrong run folder
+   make datasheet-plots ran the calibration bench with thr_offset=0, which
+   signoff writes to the folder tt_thr_offset_0.0, not tt, so the target
+   failed after a 12-minute run. The Makefile now names that folder.

@@ -1,0 +1,271 @@
+"""Model fit and its agreement with the transistors"""
+
+import os
+import random
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from klovco import core_bench, measure, model, ngspice  # noqa: E402
+from klovco.core_bench import circuit, transient  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Fit on bands 0, 1, 2 and 4, which give each band bit its own step, at one code;
+# check on other bands at other codes, at control voltages between the fit's
+FIT_CODE = 24
+FIT_BANDS = (0, 1, 2, 4)
+CHECK_RUNS = ((3, 20), (7, 30))
+FIT_CONTROLS = np.round(np.arange(0.2, 1.0001, 0.1), 3)
+CHECK_CONTROLS = np.round(np.arange(0.25, 0.9501, 0.1), 3)
+CONTROL_WINDOW = 0.02
+
+# Swing against code in the calibration's band at vctrl 0.6
+SWING_CODES = (14, 17, 19, 21, 24, 27, 31)
+CONTROL = 0.6
+
+# Start each run at code 31, so that a code near the start code settles from above
+START_CODE = 31
+START_TIME = 3e-9
+HOLD = 6e-9
+RAMP = 16e-9
+END_HOLD = 1e-9
+DWELL = 12e-9
+DYING = 0.05
+
+# Simulations at once; signoff counts a command bench as one core
+WORKERS = int(os.environ.get("MODEL_WORKERS", "1"))
+
+
+def calibration_band(vdd):
+    """The band that calibration uses: band 1 at 1.32 V (ff_cold), band 2 otherwise."""
+    return 1 if vdd > 1.26 else 2
+
+
+def schedules(code):
+    """Tail bit schedules: code 31 first, then the code."""
+    return [[(0.0, (START_CODE >> bit) & 1), (START_TIME, (code >> bit) & 1)] for bit in range(5)]
+
+
+def cycle_means(time, values, edges):
+    """Mean of values over each cycle between edges; vctrl carries the tank's second harmonic."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    at_edges = np.interp(edges, time, integral)
+    return np.diff(at_edges) / np.diff(edges)
+
+
+def ramp(arguments):
+    """Frequency and swing at listed control voltages from one ramp of vctrl over 0.2 to 1.0 V."""
+    settings, seed, band, code, controls = arguments
+    generator = random.Random(seed)
+    begin = START_TIME + HOLD
+    stop = begin + RAMP + END_HOLD
+    control = [(0.0, 0.2), (begin, 0.2), (begin + RAMP, 1.0), (stop, 1.0)]
+    kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
+    data = transient(f"ramp_band{band}_code{code}", circuit(settings, schedules(code), band, control, kicks), stop)
+    middles, frequencies = measure.cycle_frequencies(data["time"], data["differential"])
+    amplitude_times, amplitudes = measure.cycle_amplitudes(data["time"], data["differential"])
+    inside = (middles >= begin - 1e-9) & (middles <= begin + RAMP + END_HOLD)
+    cycle_controls = cycle_means(data["time"], data["control"], measure.rising_crossings(
+        data["time"], data["differential"]))[inside]
+    cycle_swings = np.interp(middles[inside], amplitude_times, amplitudes)
+    frequencies = frequencies[inside]
+
+    # Take each listed control's frequency from a straight line through its cycles
+    points = []
+    for level in controls:
+        near = np.abs(cycle_controls - level) <= CONTROL_WINDOW
+        if near.sum() < 4:
+            raise measure.MeasureError(f"band {band} code {code}: {near.sum()} cycles near {level} V")
+        slope, offset = np.polyfit(cycle_controls[near] - level, frequencies[near], 1)
+        points.append((float(level), band, code, float(cycle_swings[near].mean()), float(offset)))
+    ngspice.progress(f"ramp band {band} code {code}: {points[0][4] / 1e9:.3f} to {points[-1][4] / 1e9:.3f} GHz, "
+                     f"swing {points[0][3]:.3f} to {points[-1][3]:.3f} V")
+    return points
+
+
+def steady(arguments):
+    """Frequency, swing and detector margin at one code after it settles from code 31."""
+    settings, seed, band, code = arguments
+    generator = random.Random(seed)
+    stop = START_TIME + DWELL
+    kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
+    body = circuit(settings, schedules(code), band, [(0.0, CONTROL), (stop, CONTROL)], kicks)
+    data = transient(f"steady_band{band}_code{code}", body, stop, {"detector": "v(det) - v(ref)"})
+    time, differential = data["time"], data["differential"]
+    swing = core_bench.window_swing(time, differential, stop - 2e-9, stop)
+    earlier = core_bench.window_swing(time, differential, stop - 4e-9, stop - 2e-9)
+    margin = float(data["detector"][time >= stop - 2e-9].mean())
+    frequency = measure.frequency(time, differential, stop - 2e-9, stop) if swing >= DYING else None
+    ngspice.progress(f"steady band {band} code {code}: " + (f"{frequency / 1e9:.4f} GHz, " if frequency else "")
+                     + f"swing {swing:.3f} V ({(swing - earlier) * 1e3:+.1f} mV over 2 ns), "
+                     f"detector over replica {margin * 1e3:+.1f} mV")
+    return {"code": code, "frequency": frequency, "swing": swing, "drift": swing - earlier, "margin": margin}
+
+
+def supply_current(settings, code):
+    """Supply current at rest with the tail at code, from an operating point."""
+    name = f"rest_code{code}"
+    body = circuit(settings, core_bench.constant_code(code), 0, [(0.0, CONTROL), (1e-9, CONTROL)], [])
+    deck = "\n".join([f"* klovco {name}", body, ".control", "op", "print -i(vsupply)", ".endc", ".end"])
+    ngspice.run(name, deck)
+    with open(os.path.join(settings["dir"], f"{name}.log")) as stream:
+        for line in stream:
+            words = line.replace("=", " ").split()
+            if len(words) == 2 and words[0] == "-i(vsupply)":
+                return float(words[1])
+    raise measure.MeasureError(f"{name}: no supply current in the log")
+
+
+def detector_threshold(settings, results):
+    """Swing at which the detector meets its replica, and the swing that one volt of vthr moves it."""
+    ordered = sorted(results, key=lambda result: result["swing"])
+    for below, above in zip(ordered[:-1], ordered[1:]):
+        if below["margin"] <= 0 < above["margin"]:
+            break
+    else:
+        raise measure.MeasureError("no two swing runs bracket the detector's threshold")
+    gain = (above["margin"] - below["margin"]) / (above["swing"] - below["swing"])
+    swing = below["swing"] - below["margin"] / gain
+    steps = core_bench.replica_steps(settings, [-0.02, 0.02])
+    replica_gain = (steps[0.02] - steps[-0.02]) / 0.04
+    return {"threshold_swing": swing, "threshold_slope": replica_gain / gain}
+
+
+def model_table(settings, parameters_path, points):
+    """The model's steady frequency and swing at points (control, band, code), run in Icarus."""
+    folder = settings["dir"]
+    points_path = os.path.join(folder, "model_points.txt")
+    with open(points_path, "w") as stream:
+        stream.write("# vctrl band code vdd\n")
+        for control, band, code in points:
+            stream.write(f"{control:.6g} {band} {code} {settings['vdd']:.6g}\n")
+    image = os.path.join(folder, "klovco_model_table.vvp")
+    sources = [os.path.join(ROOT, "model", name) for name in ("klovco_model.sv", "klovco_model_table.sv")]
+    ngspice.progress("model: Icarus run of the fitted model")
+    for command in (["iverilog", "-g2012", "-Wall", "-s", "klovco_model_table", "-o", image, *sources],
+                    ["vvp", "-n", image, f"+model_parameters={parameters_path}", f"+points={points_path}"]):
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+            raise measure.MeasureError(f"{command[0]} failed: {(result.stdout + result.stderr).strip()[:400]}")
+    values = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[0] == "point":
+            values[int(words[1])] = (float(words[3]), float(words[5]))
+    if sorted(values) != list(range(len(points))):
+        raise measure.MeasureError(f"the model printed {len(values)} of {len(points)} points")
+    return [values[index] for index in range(len(points))]
+
+
+def main():
+    settings = ngspice.environment()
+    vdd, corner = settings["vdd"], settings["corner"]
+    band = calibration_band(vdd)
+    ngspice.progress(f"corner {corner}, vdd {vdd} V, seed {settings['seed']}, calibration band {band}")
+
+    # Measure the tail current per code at rest
+    unit_current = (supply_current(settings, 31) - supply_current(settings, 0)) / 31
+    ngspice.progress(f"tail current {unit_current * 1e6:.2f} uA a code")
+
+    # Run the ramps and the swing runs
+    seed = settings["seed"] * 1000
+    ramps = [(settings, seed + index, fit_band, FIT_CODE, FIT_CONTROLS) for index, fit_band in enumerate(FIT_BANDS)]
+    ramps += [(settings, seed + 10 + index, check_band, code, CHECK_CONTROLS)
+              for index, (check_band, code) in enumerate(CHECK_RUNS)]
+    steadies = [(settings, seed + 20 + code, band, code) for code in SWING_CODES]
+    with ProcessPoolExecutor(WORKERS) as pool:
+        ramp_points = list(pool.map(ramp, ramps))
+        swing_runs = list(pool.map(steady, steadies))
+    fit_points = [point for points in ramp_points[:len(FIT_BANDS)] for point in points]
+    check_points = [point for points in ramp_points[len(FIT_BANDS):] for point in points]
+
+    # Take the tank's differential conductance with the pair at code 31, for the fit of its loss
+    _, conductance = core_bench.small_signal_admittance(settings, band, CONTROL, START_CODE)
+    ngspice.progress(f"differential conductance at code {START_CODE}: {conductance * 1e3:.3f} mS")
+
+    # Fit swing against code, then the tank's capacitances at the measured swings
+    # A run that dies away from code 31 is below the start code, and counts as no swing
+    settled = [run for run in swing_runs if abs(run["drift"]) <= 0.02 * run["swing"]]
+    settled += [dict(run, swing=0.0) for run in swing_runs if run["swing"] < DYING and run["drift"] < 0]
+    if len(settled) < 5:
+        raise measure.MeasureError(f"only {len(settled)} swing runs settled")
+    ngspice.progress(f"swing fit on codes {', '.join(str(run['code']) for run in sorted(settled, key=lambda run: run['code']))}"
+                     f", {len(swing_runs) - len(settled)} runs left out as unsettled")
+    start = {"line_impedance": model.LINE_IMPEDANCE, "line_delay": model.LINE_DELAY,
+             "fixed_capacitance": 150e-15, "band0_capacitance": 6e-15, "band1_capacitance": 12e-15,
+             "band2_capacitance": 24e-15, "varactor_span": 40e-15, "varactor_middle": 0.6, "varactor_width": 0.25,
+             "current_capacitance": 0.0, "unit_current": unit_current, "tank_resistance": 200.0,
+             "pair_knee": 0.2, "pair_cubic": 5e-3, "swing_limit": 1.2, "fitted_supply": vdd,
+             "temperature": float(os.environ["SIGNOFF_TEMP"])}
+    parameters = model.fit_swing(start, [run["code"] for run in settled], [run["swing"] for run in settled], vdd,
+                                 START_CODE, conductance)
+    controls, bands, codes, swings, frequencies = (np.array(column) for column in zip(*(
+        fit_points + [(CONTROL, band, run["code"], run["swing"], run["frequency"]) for run in swing_runs
+                      if run["frequency"] is not None])))
+    parameters = model.fit_frequency(parameters, controls, bands, codes, swings, frequencies)
+    fitted = model.resonance(parameters, model.tank_capacitance(parameters, controls, bands, codes, swings))
+    fit_error = float(np.max(np.abs(fitted / frequencies - 1)) * 100)
+    swing_error = float(np.max(np.abs(model.steady_swing(parameters, [run["code"] for run in settled], vdd)
+                                      - [run["swing"] for run in settled])))
+    detector = detector_threshold(settings, swing_runs)
+
+    # Write the parameters for the model
+    path = os.path.join(settings["dir"], "parameters.txt")
+    model.write_parameters(path, parameters, detector,
+                           header=[f"klovco model parameters, corner {corner}, written by benches/model.py"])
+
+    # Keep the transistors' points for the datasheet's plots
+    with open(os.path.join(settings["dir"], "points.txt"), "w") as stream:
+        stream.write("# use vctrl band code swing_v frequency_hz, transistors, corner " + corner + "\n")
+        for use, points in (("fit", fit_points), ("check", check_points)):
+            for control, point_band, code, swing, frequency in points:
+                stream.write(f"{use} {control:.4f} {point_band} {code} {swing:.5f} {frequency:.6e}\n")
+        for run in (run for run in swing_runs if run["frequency"] is not None):
+            stream.write(f"swing {CONTROL:.4f} {band} {run['code']} {run['swing']:.5f} {run['frequency']:.6e}\n")
+
+    # Run the model at the check points, and in every band at the code calibration would choose
+    swings = model.steady_swing(parameters, np.arange(core_bench.CODES), vdd)
+    clearing = np.nonzero(swings >= detector["threshold_swing"])[0]
+    if not len(clearing):
+        raise measure.MeasureError("no code's model swing clears the detector's threshold")
+    calibration_code = min(int(clearing[0]) + 1, core_bench.CODES - 1)
+    band_points = [(CONTROL, each_band, calibration_code) for each_band in range(core_bench.BANDS)]
+    table = model_table(settings, path, [(control, check_band, code) for control, check_band, code, _, _ in check_points]
+                        + band_points)
+    band_frequencies = [frequency for frequency, _ in table[len(check_points):]]
+    table = table[:len(check_points)]
+    errors = []
+    for (control, check_band, code, swing, frequency), (model_frequency, model_swing) in zip(check_points, table):
+        error = (model_frequency / frequency - 1) * 100
+        errors.append(abs(error))
+        ngspice.progress(f"check band {check_band} code {code} at {control:.2f} V: transistors {frequency / 1e9:.4f} GHz "
+                         f"{swing:.3f} V, model {model_frequency / 1e9:.4f} GHz {model_swing:.3f} V, {error:+.3f} %")
+
+    print(f"f_error_pct = {max(errors):.4f}")
+    print(f"fit_error_pct = {fit_error:.4f}")
+    print(f"swing_fit_error_mv = {swing_error * 1e3:.2f}")
+    print(f"check_points = {len(errors)}")
+    print(f"calibration_code = {calibration_code}")
+    print(f"band_step_mhz = {max(abs(np.diff(band_frequencies))) / 1e6:.2f}")
+    print(f"fixed_capacitance_ff = {parameters['fixed_capacitance'] * 1e15:.3f}")
+    for bit in range(3):
+        print(f"band{bit}_capacitance_ff = {parameters[f'band{bit}_capacitance'] * 1e15:.3f}")
+    print(f"varactor_span_ff = {parameters['varactor_span'] * 1e15:.3f}")
+    print(f"varactor_middle_v = {parameters['varactor_middle']:.4f}")
+    print(f"varactor_width_v = {parameters['varactor_width']:.4f}")
+    print(f"current_capacitance_ff_per_ma = {parameters['current_capacitance'] * 1e12:.4f}")
+    print(f"unit_current_ua = {parameters['unit_current'] * 1e6:.3f}")
+    print(f"tank_resistance_ohm = {parameters['tank_resistance']:.2f}")
+    print(f"pair_knee_v = {parameters['pair_knee']:.4f}")
+    print(f"pair_cubic_ma_per_v3 = {parameters['pair_cubic'] * 1e3:.4f}")
+    print(f"swing_limit_v = {parameters['swing_limit']:.4f}")
+    print(f"detector_threshold_swing_v = {detector['threshold_swing']:.4f}")
+    print(f"detector_threshold_slope = {detector['threshold_slope']:.4f}")
+
+
+if __name__ == "__main__":
+    ngspice.bench_main(main)

@@ -35,13 +35,15 @@ blocks' schematic netlists in `cells/`, with the tank wiring that the drawn
 core extracts (24 fF on each tank node) as estimated loads. The DAC rows run
 on the extracted core. No bench of the whole circuit runs the extraction,
 which signoff simulates finger by finger about five times slower (item
-extracted-benches in `signoff/pending`), and no figure comes from the model,
-which is not built yet.
+extracted-benches in `signoff/pending`). The model bench fits the
+real-number model to the same schematic at each corner and compares the two.
 
-The figures below come from the fresh-clone `.ci/run` of commit a2775e0,
-called the CI run here. The run of commit 324dda6, which differs only in
-comments and documents, gave the same figures. It ended SIGNOFF OPEN on the whole circuit, with
-only the items of `signoff/pending` failing, and SIGNOFF PASS on the core.
+The figures below come from the fresh-clone `.ci/run` of commit fc4d425,
+called the CI run here. It ended SIGNOFF PASS on the whole circuit and on
+the core, since every row and planted fault passed. Two parts stay open in
+`signoff/pending`, which signoff does not judge: band selection inside the
+calibration search is not built, and no bench of the whole circuit runs the
+extracted core.
 
 | Row | Limit | Result | Corner of the worst | Status |
 |---|---|---|---|---|
@@ -50,39 +52,54 @@ only the items of `signoff/pending` failing, and SIGNOFF PASS on the core.
 | kvco_mean | 0.5 to 1.6 GHz/V | 0.809 to 1.094 GHz/V | ss_hot | met, schematic |
 | kvco_peak | at most 2.5 GHz/V | 1.419 to 1.935 GHz/V | ss_cold | met, schematic |
 | typical_swing | 0.4 to 0.8 V | 0.652 V, code 20 | tt | met, schematic |
-| calibrated_swing | 0.4 to 0.8 V | 0.471 to 0.768 V, 8 runs | ff_cold at -20 mV, ss_hot | met, schematic |
+| calibrated_swing | 0.4 to 0.8 V | 0.470 to 0.696 V, 8 runs | ff_cold at -20 mV | met, schematic |
 | calibration_time | at most 400 ns | 215.3 to 224.7 ns, 8 runs | ff_cold at -20 mV | met, schematic |
-| comparator_offset | within 20 mV | -14.8 to +16.4 mV at the worst corner, mean and 3 sigma of 30 samples | tt | met, schematic |
+| comparator_offset | within 20 mV | -14.8 to +16.4 mV, mean and 3 sigma of 30 samples | tt, the one corner run | met, schematic |
 | power | at most 17 mW | 9.77 mW | tt | met, schematic |
 | buffer_swing | at least 300 mV | 334.1 to 391.1 mV | ss_hot | met, schematic |
+| model_agreement | at most 1 % | 0.19 to 0.36 % | ss_cold | met, model against schematic |
 | phase_noise (stretch) | at most -100 dBc/Hz | -102.3 dBc/Hz, Leeson estimate from .noise | tt | met, schematic |
+| logic_failures | none | 0 of 268 checks | | met, Icarus |
+| logic_checks | at least 1 | 268 | | met, Icarus |
+| reset_unknowns | none | 0 | | met, Icarus |
+| flow_violations | none | 0 | | met, routed logic |
+| setup_slack | at least 0 ns | 6.70 ns slow, 7.36 ns fast | slow | met, routed logic |
+| hold_slack | at least 0 ns | 0.30 ns slow, 0.10 ns fast | fast | met, routed logic |
+| latchup_ties | none | 0 | | met, drawn core |
+| wide_metal_spacing | none | 0 | | met, drawn core |
 | detector_swing_mismatch (own row) | sigma at most 11 mV | 1.93 to 2.29 mV, sigma of 30 samples at tt and ss_hot | tt | met, schematic |
 | trip_code_mismatch (own row) | 10 to 29 | 18 to 19, 3 samples | tt | met, schematic |
+| band_step (own row) | at most 230 MHz | 92.1 to 106.6 MHz at tt and ss_cold | ss_cold | met, model |
 | dac_carry (own row) | 0.5 to 1.5 LSB | 0.94 to 1.16 LSB, 30 samples | tt | met, extracted |
 | dac_full_scale (own row) | 2.5 to 3.1 mA | 2.611 to 2.660 mA | ss_cold | met, extracted |
 
 The calibration bench runs each corner in its covering band, band 2 at tt,
-ss_hot and ss_cold and band 1 at ff_cold. At ss_hot both threshold shifts
-end at code 26 with 0.768 V, because the second trial of the search starts
-the tank from rest and reads as failing (see the design failures).
+ss_hot and ss_cold and band 1 at ff_cold. The planted faults of the whole
+circuit were both caught in the CI run, a margin step added twice by the
+logic bench and a doubled band bit 2 capacitor by the band_step row.
 
 The tuning bench of the same run gives these design figures, for the
 covering band of each corner. The start code is the least code whose
 small-signal conductance is negative, and the band step is small-signal at
-0.6 V. The final codes come from the calibration bench at the -20 and
-+20 mV threshold shifts.
+0.6 V. The final codes and the tail's least Vsd over the last 10 ns come
+from the calibration bench at the -20 and +20 mV threshold shifts.
 
-| Corner | Covering band | Start code | Trip code | Final codes | Largest band step | Tail Vsd in the hold |
+| Corner | Covering band | Start code | Trip code | Final codes | Largest band step | Least tail Vsd |
 |---|---|---|---|---|---|---|
-| tt | 2 | 13 | 18 | 19 / 21 | 88 MHz | 456 mV |
-| ss_hot | 2 | 16 | 21 | 26 / 26 | 99 MHz | 257 mV |
-| ss_cold | 2 | 13 | 17 | 18 / 20 | 99 MHz | 297 mV |
-| ff_cold | 1 | 11 | 16 | 17 / 19 | 77 MHz | 654 mV |
+| tt | 2 | 13 | 18 | 19 / 21 | 88 MHz | 456 / 441 mV |
+| ss_hot | 2 | 16 | 21 | 22 / 24 | 99 MHz | 259 / 247 mV |
+| ss_cold | 2 | 13 | 17 | 18 / 20 | 99 MHz | 286 / 275 mV |
+| ff_cold | 1 | 11 | 16 | 17 / 19 | 77 MHz | 650 / 635 mV |
 
 These figures come from the schematic with estimated loads. The drawn
 core's extraction runs 137 to 306 MHz higher at tt (`make survey`, run once
 on the present core with the earlier single-stage buffer on both sides), so
 the extracted core would cover in band 4 at tt.
+
+The model's fits in the CI run are those committed in `model/parameters/`.
+`make model-records` on them finds the calibration band covering 11.8 to
+12.4 GHz at every corner, and `make logic-bench` ends each corner's search
+within one code of the calibration bench's, at codes 17 to 24.
 
 ### Crossings
 
@@ -110,7 +127,7 @@ The drawn core (`doc/vco_core_layout.png`, made by `make layout-plot`)
 measures 6,560 um2. In the CI run `signoff run signoff/vco_core.toml` found
 it DRC clean on the kit's deck (antenna and density rules are not run),
 matched by LVS, met its DAC rows on the extraction and caught both planted
-faults. `make rules` found no LU.b or wide-metal spacing violation on it.
+faults. The rules bench found no LU.b or wide-metal spacing violation on it.
 
 The varactor bench prints each varactor half's C and Q at 12 GHz for vctrl
 from 0.2 to 1.0 V. Run once with `signoff sim` at tt, the short half
@@ -119,13 +136,14 @@ half (18 um, 0.18 um) 22.0 to 42.3 fF with Q of 6.2 to 10.6.
 
 ### CI time
 
-The CI run took 42 minutes on 8 cores, almost all of them in `signoff run`
-on the whole circuit. The tuning bench at each corner ran its searches one
-at a time for 26 to 37 minutes. The nine calibration runs took 12 to 18
-minutes each, and the last of them, which started once a core was free,
-ended the run. A 3 ps step in the
-calibration bench saved only 3 % of its time, so the step is not the cost.
-The plan allows 30 minutes.
+The CI run took 55 minutes on 8 cores, 381 CPU minutes in all, almost all of
+them in `signoff run` on the whole circuit. Its rows took 46 minutes, with
+the nine calibration runs of 9 to 18 minutes each, the tuning bench's serial
+searches of 23 to 36 minutes a corner and the model bench's 7 to 12 minutes
+a corner filling the cores. The planted faults took 8 more, most of it the
+model bench on the faulty band bank at tt and ss_cold. The plan allows 30 minutes, but the run's CPU minutes
+alone fill 8 cores for 48, so only fewer or shorter runs in the benches
+would come near it.
 
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
@@ -146,8 +164,8 @@ It runs `signoff sim` on the calibration bench at tt with the nominal
 threshold and prints the swing, the code, the settling time and the power.
 
 To run what CI runs (the logic build, the core's drawing, `signoff run` on
-every configuration in `signoff/`, the rule measure, the logic's test bench
-and the tests of the measurement code):
+every configuration in `signoff/`, the logic's test benches and the tests of
+the measurement and model code):
 
     make ci
 
@@ -161,9 +179,9 @@ To draw the core in Magic into `build/layout/vco_core.gds`:
 table and `cells/vco_core.spice` disagree. `signoff run signoff/vco_core.toml`
 checks the drawing against the kit's rules and the schematic, extracts its
 capacitance and runs the tail DAC bench on the extraction. `make rules`
-measures the kit's LU.b rule and the wide-metal spacing rules on the GDS with
-`klovco/rules.py` and fails on any violation. `make layout-plot` redraws
-`doc/vco_core_layout.png`.
+prints what `klovco/rules.py` measures on the GDS for the kit's LU.b rule and
+the wide-metal spacing rules, which `signoff run` judges as the rules bench.
+`make layout-plot` redraws `doc/vco_core_layout.png`.
 
 To run one bench at one corner:
 
@@ -173,6 +191,38 @@ The tuning bench runs its searches one at a time, as `signoff run` expects of
 a command bench. When you run it alone, `TUNING_WORKERS=3` runs three at once.
 The varactor bench prints each varactor half's C and Q at 12 GHz against
 vctrl and judges no row.
+
+To take the calibration logic through the kit's stock OpenROAD flow and time
+the routed layout:
+
+    make flow
+
+`flow/run.sh` runs the flow on two cores into `build/flow`, then times the
+final layout at the slow and then the fast corner with a 5 % derate, one
+corner at a time. Its last lines give the routing violations and each
+corner's worst setup and hold slack, which `signoff run` judges as the flow
+bench.
+
+To run the calibration logic in Icarus against the core's real-number model,
+once for each corner's parameters in `model/parameters/`, with its reset test:
+
+    make logic-bench
+
+It prints the failures and checks of the self-checking benches and the
+outputs left unknown after reset. `make test-logic` runs the logic against an
+abstract comparator, and the reset test, with no model.
+
+The real-number model of the core, `model/klovco_model.sv`, reads one
+corner's parameters from `model/parameters/`. These targets remake them and
+use them:
+
+    make model-parameters   # the model bench at four corners, then the files
+    make model-records      # every band, code and vctrl on the model
+    make datasheet-plots    # the datasheet's plots, with a calibration run at tt
+
+`make model-parameters` runs the four corners at once, two simulations
+each, in about 10 minutes on 8 cores. The model bench runs two at a time
+under `signoff run` as well.
 
 Two targets run outside CI. `make survey` extracts the drawn core and
 compares its small-signal resonance with the schematic's in every band at tt.
@@ -202,32 +252,10 @@ follows a real line well past the third harmonic. Everything else is kit
 devices, with estimated wire loads on the nets between blocks and the drawn
 core's extracted tank wiring as estimated loads.
 
-## Pins
-
-| Pin | Direction | Range | Use |
-|---|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V | single supply |
-| vctrl | analog in | 0.2 to 1.0 V | varactor control |
-| band0 to band2 | digital in | | band code, higher codes tune lower |
-| iref | analog in | 50 uA sunk | reference for the tail DAC and every bias |
-| vdet | analog in | about 0.6 V | gate bias of the two detector followers |
-| vthr | analog in | vdet + 0.15 V | gate bias of the two replica followers |
-| clk | digital in | 100 MHz | calibration clock and comparator strobe |
-| rst_n | digital in | | asynchronous reset, clears the tail code |
-| en | digital in | | a rising edge starts a search |
-| outp, outn | analog out | | buffer outputs, 50 fF load each |
-| code0 to code4, done, fail | digital out | | calibration result, for test |
-
-## Calibration
-
-Reset clears the tail code, so the oscillator is off. A rising en starts a
-search, which always runs to its end even if en falls during it. A low en
-afterwards keeps the final code, done and fail, so the oscillator keeps
-running in use. One search takes 22 clock cycles after the synchronised
-enable, 210 ns at 100 MHz. fail rises when code 31 does not clear the
-threshold or code 1 already does.
-
 ## Documents
 
+- `doc/datasheet.rst` is the user's guide: operating conditions, pins,
+  calibration's sequence and timing, each row's minimum, typical and maximum,
+  the model, the logic and the plots.
 - `doc/design_review.rst` has the review's cases and what covers each.
 - `doc/failures.rst` has each design failure met, with its cause and fix.
