@@ -121,7 +121,7 @@ include it.
 Results
 -------
 
-Every row below comes from the fresh-clone CI run of commit fc4d425, which
+Every row below comes from the fresh-clone CI run of commit 3518230, which
 ``signoff run`` judged on every configuration in ``signoff/``. The typical
 column is tt, and minimum and maximum span the corners that the row names:
 tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V,

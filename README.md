@@ -38,7 +38,7 @@ which signoff simulates finger by finger about five times slower (item
 extracted-benches in `signoff/pending`). The model bench fits the
 real-number model to the same schematic at each corner and compares the two.
 
-The figures below come from the fresh-clone `.ci/run` of commit fc4d425,
+The figures below come from the fresh-clone `.ci/run` of commit 3518230,
 called the CI run here. It ended SIGNOFF PASS on the whole circuit and on
 the core, since every row and planted fault passed. Two parts stay open in
 `signoff/pending`, which signoff does not judge: band selection inside the
@@ -136,14 +136,14 @@ half (18 um, 0.18 um) 22.0 to 42.3 fF with Q of 6.2 to 10.6.
 
 ### CI time
 
-The CI run took 55 minutes on 8 cores, 381 CPU minutes in all, almost all of
-them in `signoff run` on the whole circuit. Its rows took 46 minutes, with
-the nine calibration runs of 9 to 18 minutes each, the tuning bench's serial
-searches of 23 to 36 minutes a corner and the model bench's 7 to 12 minutes
-a corner filling the cores. The planted faults took 8 more, most of it the
-model bench on the faulty band bank at tt and ss_cold. The plan allows 30 minutes, but the run's CPU minutes
-alone fill 8 cores for 48, so only fewer or shorter runs in the benches
-would come near it.
+The CI run took 49 minutes on 8 cores, almost all of them in `signoff run`
+on the whole circuit. Its rows took 41 minutes and its planted faults 8 more,
+most of it the model bench on the faulty band bank at tt and ss_cold. The
+nine calibration runs took 8 to 16 minutes each, the tuning bench's serial
+searches 20 to 31 minutes a corner and the model bench 9 to 16 CPU minutes
+a corner. The benches' logs add up to about 340 CPU minutes of ngspice,
+which alone fill 8 cores for 42 minutes. The plan allows 30 minutes, so
+only fewer or shorter runs in the benches would come near it.
 
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
