@@ -1,7 +1,6 @@
 # klovco build and checks
 
 IVERILOG ?= iverilog
-VVP      ?= vvp
 IVFLAGS  := -g2012 -Wall
 PYTHON   ?= python3
 MAGIC    ?= magic
@@ -15,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := $(BUILD)/layout/vco_core.gds
 
-.PHONY: all logic layout layout-plot rules survey crossings flow model-parameters model-records datasheet-plots test test-logic logic-bench test-python typical signoff ci clean
+.PHONY: all logic layout layout-plot rules survey crossings flow model-parameters model-records datasheet-plots test logic-bench test-python typical signoff ci clean
 
 all: logic
 
@@ -93,31 +92,16 @@ $(CALIBRATION_WAVES):
 	signoff sim signoff/klovco.toml calibration --corner tt --at thr_offset=0 --out $(DATASHEET_CALIBRATION)
 	test -f $@
 
-# Run the logic's self-checking testbench and its reset test, which need no model
-# A crash or a $fatal prints no figure line, so grep fails on it too
-test-logic: $(BUILD)/klovco_cal_tb.vvp $(BUILD)/klovco_reset_tb.vvp
-	$(VVP) -n $(BUILD)/klovco_cal_tb.vvp | tee $(BUILD)/klovco_cal_tb.txt
-	grep -qx 'failures = 0' $(BUILD)/klovco_cal_tb.txt
-	$(VVP) -n $(BUILD)/klovco_reset_tb.vvp | tee $(BUILD)/klovco_reset_tb.txt
-	grep -qx 'reset_unknowns = 0' $(BUILD)/klovco_reset_tb.txt
-
-$(BUILD)/klovco_cal_tb.vvp: rtl/klovco_cal_tb.sv $(LOGIC) | $(BUILD)
-	$(IVERILOG) $(IVFLAGS) -s klovco_cal_tb -o $@ $^
-
-$(BUILD)/klovco_reset_tb.vvp: rtl/klovco_reset_tb.sv $(LOGIC) | $(BUILD)
-	$(IVERILOG) $(IVFLAGS) -s klovco_reset_tb -o $@ $^
-
-# Run the logic benches around the model at every corner's parameters, as signoff does
+# Run the logic benches around the model at every corner's parameters, with the abstract bench
+# and the reset test, as the logic bench of signoff run does; signoff judges the figures
 logic-bench:
 	$(PYTHON) benches/logic.py
-	grep -qx 'failures = 0' $(BUILD)/logic/figures.txt
-	grep -qx 'reset_unknowns = 0' $(BUILD)/logic/figures.txt
 
 # Test the measurement code
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test: test-logic test-python
+test: test-python
 
 # Run the whole circuit's calibration at the typical corner
 typical: logic
@@ -135,7 +119,6 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(BUILD)/klovco_cal.vvp $(BUILD)/klovco_cal_tb.vvp $(BUILD)/klovco_reset_tb.vvp
-	rm -f $(BUILD)/klovco_cal_tb.txt $(BUILD)/klovco_reset_tb.txt
+	rm -f $(BUILD)/klovco_cal.vvp
 	rm -rf $(BUILD)/logic
 	rm -rf $(BUILD)/layout

@@ -64,8 +64,9 @@ save v(vdd) v(xdut.xcore.tail)
 * Restore the analog truncation tolerance, which the event-driven devices lower to 1
 set xtrtol=7
 * Keep the analysis here alone, since a .tran line as well makes batch mode run it twice
-* Stop 35 ns after done: the swing and power are taken over the last 20 and 30 ns
-tran 2p 250n 0 2p
+* Stop 400 ns after enable, the end of the specification's window: the swing and power are taken
+* over the last 20 and 30 ns, when a code near the start code has had time to settle
+tran 2p 410n 0 2p
 set wr_singlescale
 set wr_vecnames
 let tail_vsd = v(vdd) - v(xdut.xcore.tail)

@@ -2,10 +2,9 @@
 
 Builds the abstract comparator bench, the bench around the core's model and the
 reset test, runs the model bench once for each model/parameters/*.txt, two at a
-time, and prints the sums as failures, checks and reset_unknowns, which it also
-writes to figures.txt. Works in $SIGNOFF_DIR when signoff runs it, else in
-build/logic. Exits non-zero on a compile error, a crash, a $fatal or a missing
-figure line.
+time, and prints the sums as failures, checks and reset_unknowns. Works in
+$SIGNOFF_DIR when signoff runs it, else in build/logic. Exits non-zero on a
+compile error, a crash, a $fatal or a missing figure line.
 """
 
 import concurrent.futures
@@ -89,9 +88,6 @@ def run(folder, label, image, plusargs, names):
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join("build", "logic")
     os.makedirs(folder, exist_ok=True)
-    summary = os.path.join(folder, "figures.txt")
-    if os.path.exists(summary):
-        os.remove(summary)
 
     # Find every corner's parameters
     files = sorted(glob.glob(PARAMETERS))
@@ -120,12 +116,8 @@ def main():
     for figures in results:
         for name, value in figures.items():
             totals[name] += value
-    lines = [f"{name} = {value}" for name, value in totals.items()]
-    print("\n".join(lines), flush=True)
-
-    # Keep the figures for make, which judges them outside signoff
-    with open(summary, "w") as record:
-        record.write("\n".join(lines) + "\n")
+    for name, value in totals.items():
+        print(f"{name} = {value}", flush=True)
 
 
 if __name__ == "__main__":

@@ -123,8 +123,8 @@ Sign-off too slow with the non-quasi-static model
    whole-circuit calibration at tt did not reach its end in 25 minutes. The
    tuning bench now trims only band 0, band 7 and the likeliest covering
    band, judges both threshold shifts from one set of trials, and finds the
-   start code small-signal. A calibration run stops 35 ns after done, at
-   250 ns.
+   start code small-signal. A calibration run stopped 35 ns after done, at
+   250 ns, until the swing turned out unsettled there.
 
 Two searches wrote one deck
    The tuning bench's band searches each wrote the replica's DC sweep into
@@ -293,6 +293,16 @@ Kick amplitude never drawn
    earlier CI runs included. The deck now states 4 uA, and the CI run that
    the README names gave the same figures as before. The command benches
    draw their kicks in Python from the seed.
+
+Swing read before it settled
+   The calibration bench stopped 35 ns after done, at 250 ns, and took the
+   swing over its last 20 ns. At ff_cold with the threshold 20 mV low the
+   search's largest failing trial was code 15, so the tank grew from a
+   falling swing at the final code 17 and read 0.470 V while still rising.
+   The model bench's steady run at code 17 settles near 0.62 V from above.
+   A swing that rose past 0.8 V after 250 ns would have passed unseen. The
+   bench now runs to 410 ns, 400 ns after enable, where the specification's
+   window ends.
 
 Trial too short near start-up
    A search trial of 10 ns read code 16 as short of the threshold at tt,

@@ -98,8 +98,9 @@ the extracted core would cover in band 4 at tt.
 
 The model's fits in the CI run are those committed in `model/parameters/`.
 `make model-records` on them finds the calibration band covering 11.8 to
-12.4 GHz at every corner, and `make logic-bench` ends each corner's search
-within one code of the calibration bench's, at codes 17 to 24.
+12.4 GHz at every corner. The logic bench of the CI run ends each corner's
+search on the model within one code of the calibration bench's, at codes 17
+to 24.
 
 ### Crossings
 
@@ -164,8 +165,8 @@ It runs `signoff sim` on the calibration bench at tt with the nominal
 threshold and prints the swing, the code, the settling time and the power.
 
 To run what CI runs (the logic build, the core's drawing, `signoff run` on
-every configuration in `signoff/`, the logic's test benches and the tests of
-the measurement and model code):
+every configuration in `signoff/` and the tests of the measurement and model
+code):
 
     make ci
 
@@ -208,9 +209,10 @@ once for each corner's parameters in `model/parameters/`, with its reset test:
 
     make logic-bench
 
-It prints the failures and checks of the self-checking benches and the
-outputs left unknown after reset. `make test-logic` runs the logic against an
-abstract comparator, and the reset test, with no model.
+It also runs the logic against an abstract comparator at every trip code,
+and prints the failures and checks of the self-checking benches and the
+outputs left unknown after reset, which `signoff run` judges as the logic
+bench.
 
 The real-number model of the core, `model/klovco_model.sv`, reads one
 corner's parameters from `model/parameters/`. These targets remake them and
