@@ -121,7 +121,7 @@ include it.
 Results
 -------
 
-Every row below comes from the fresh-clone CI run of commit 3518230, which
+Every row below comes from the fresh-clone CI run of commit 9b198ef, which
 ``signoff run`` judged on every configuration in ``signoff/``. The typical
 column is tt, and minimum and maximum span the corners that the row names:
 tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V,
@@ -167,14 +167,14 @@ wiring as estimated loads.
    * - Swing after calibration, nominal threshold (typical_swing)
      - 0.4 to 0.8 V
      -
-     - 0.652
+     - 0.678
      -
      - schematic, tt only
    * - Swing after calibration, threshold moved 20 mV either way (calibrated_swing)
      - 0.4 to 0.8 V
-     - 0.470
-     - 0.619 to 0.695
-     - 0.696
+     - 0.592
+     - 0.632 to 0.721
+     - 0.721
      - schematic
    * - Time from enable to a swing that stays in the window (calibration_time)
      - at most 400 ns
@@ -191,7 +191,7 @@ wiring as estimated loads.
    * - Supply power after calibration (power)
      - at most 17 mW
      -
-     - 9.77
+     - 9.99
      -
      - schematic, tt only
    * - Buffer output at 12.4 GHz into 50 fF a side (buffer_swing)
@@ -438,7 +438,8 @@ Plots
 
 ``make datasheet-plots`` draws these with ``doc/plots.py`` from the model's
 records at the committed parameters, the model bench's transistor points and
-one calibration run of the schematic at tt.
+one calibration run of the schematic at tt. The plots here take the
+transistor points and the calibration run at tt from the CI run.
 
 .. image:: tuning.png
 

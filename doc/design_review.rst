@@ -93,7 +93,7 @@ Findings
      - minor
      - Each bench has a time limit, the maximum step is 2 ps and each kick
        lasts 20 ps. With rfmode=1, the model bench and its planted fault,
-       the fresh-clone CI run that the README names took 49 minutes on 8
+       the fresh-clone CI run that the README names took 62 minutes on 8
        cores, past the 30 minutes that the plan allows. The calibration,
        tuning and model benches fill the cores, and the fault's model runs
        follow them.

@@ -281,8 +281,8 @@ Late start in the second trial at ss_hot
    the tank's noise, but noise is there at every trial, and without it the
    simulated tank had to grow from numerical rest. The calibration bench now
    kicks the tank every 5 ns with 0.1 fC, about 0.5 mV on the node's
-   0.2 pF. The CI run that the README names then ends at ss_hot at code 22
-   with 0.614 V for the lower threshold and at code 24 with 0.646 V for the
+   0.2 pF. The CI run of 3518230 then ended at ss_hot at code 22 with
+   0.614 V for the lower threshold and at code 24 with 0.646 V for the
    upper one.
 
 Kick amplitude never drawn
@@ -290,19 +290,21 @@ Kick amplitude never drawn
    run's seed with 4u + 1u*unif(0, 1). ngspice's unif varies its nominal
    value by a relative amount, so with a nominal of 0 it always gives 0,
    as a one-line ngspice run showed. Every run kicked with 4 uA, the
-   earlier CI runs included. The deck now states 4 uA, and the CI run that
-   the README names gave the same figures as before. The command benches
+   earlier CI runs included. The deck now states 4 uA, and the CI run of
+   3518230 gave the same figures as before. The command benches
    draw their kicks in Python from the seed.
 
 Swing read before it settled
    The calibration bench stopped 35 ns after done, at 250 ns, and took the
    swing over its last 20 ns. At ff_cold with the threshold 20 mV low the
    search's largest failing trial was code 15, so the tank grew from a
-   falling swing at the final code 17 and read 0.470 V while still rising.
+   falling swing at the final code 17 and read 0.470 V while still rising,
+   in the CI run of 3518230.
    The model bench's steady run at code 17 settles near 0.62 V from above.
    A swing that rose past 0.8 V after 250 ns would have passed unseen. The
    bench now runs to 410 ns, 400 ns after enable, where the specification's
-   window ends.
+   window ends. In the CI run that the README names the same case reads
+   0.616 V, and the calibrated swings span 0.592 to 0.721 V.
 
 Trial too short near start-up
    A search trial of 10 ns read code 16 as short of the threshold at tt,

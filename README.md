@@ -38,7 +38,7 @@ which signoff simulates finger by finger about five times slower (item
 extracted-benches in `signoff/pending`). The model bench fits the
 real-number model to the same schematic at each corner and compares the two.
 
-The figures below come from the fresh-clone `.ci/run` of commit 3518230,
+The figures below come from the fresh-clone `.ci/run` of commit 9b198ef,
 called the CI run here. It ended SIGNOFF PASS on the whole circuit and on
 the core, since every row and planted fault passed. Two parts stay open in
 `signoff/pending`, which signoff does not judge: band selection inside the
@@ -51,11 +51,11 @@ extracted core.
 | tuning_high | at least 12.4 GHz | 12.421 to 12.491 GHz | tt | met, schematic |
 | kvco_mean | 0.5 to 1.6 GHz/V | 0.809 to 1.094 GHz/V | ss_hot | met, schematic |
 | kvco_peak | at most 2.5 GHz/V | 1.419 to 1.935 GHz/V | ss_cold | met, schematic |
-| typical_swing | 0.4 to 0.8 V | 0.652 V, code 20 | tt | met, schematic |
-| calibrated_swing | 0.4 to 0.8 V | 0.470 to 0.696 V, 8 runs | ff_cold at -20 mV | met, schematic |
+| typical_swing | 0.4 to 0.8 V | 0.678 V, code 20 | tt | met, schematic |
+| calibrated_swing | 0.4 to 0.8 V | 0.592 to 0.721 V, 8 runs | tt at +20 mV | met, schematic |
 | calibration_time | at most 400 ns | 215.3 to 224.7 ns, 8 runs | ff_cold at -20 mV | met, schematic |
 | comparator_offset | within 20 mV | -14.8 to +16.4 mV, mean and 3 sigma of 30 samples | tt, the one corner run | met, schematic |
-| power | at most 17 mW | 9.77 mW | tt | met, schematic |
+| power | at most 17 mW | 9.99 mW | tt | met, schematic |
 | buffer_swing | at least 300 mV | 334.1 to 391.1 mV | ss_hot | met, schematic |
 | model_agreement | at most 1 % | 0.19 to 0.36 % | ss_cold | met, model against schematic |
 | phase_noise (stretch) | at most -100 dBc/Hz | -102.3 dBc/Hz, Leeson estimate from .noise | tt | met, schematic |
@@ -86,10 +86,10 @@ from the calibration bench at the -20 and +20 mV threshold shifts.
 
 | Corner | Covering band | Start code | Trip code | Final codes | Largest band step | Least tail Vsd |
 |---|---|---|---|---|---|---|
-| tt | 2 | 13 | 18 | 19 / 21 | 88 MHz | 456 / 441 mV |
-| ss_hot | 2 | 16 | 21 | 22 / 24 | 99 MHz | 259 / 247 mV |
+| tt | 2 | 13 | 18 | 19 / 21 | 88 MHz | 455 / 440 mV |
+| ss_hot | 2 | 16 | 21 | 22 / 24 | 99 MHz | 259 / 245 mV |
 | ss_cold | 2 | 13 | 17 | 18 / 20 | 99 MHz | 286 / 275 mV |
-| ff_cold | 1 | 11 | 16 | 17 / 19 | 77 MHz | 650 / 635 mV |
+| ff_cold | 1 | 11 | 16 | 17 / 19 | 77 MHz | 649 / 635 mV |
 
 These figures come from the schematic with estimated loads. The drawn
 core's extraction runs 137 to 306 MHz higher at tt (`make survey`, run once
@@ -137,14 +137,15 @@ half (18 um, 0.18 um) 22.0 to 42.3 fF with Q of 6.2 to 10.6.
 
 ### CI time
 
-The CI run took 49 minutes on 8 cores, almost all of them in `signoff run`
-on the whole circuit. Its rows took 41 minutes and its planted faults 8 more,
-most of it the model bench on the faulty band bank at tt and ss_cold. The
-nine calibration runs took 8 to 16 minutes each, the tuning bench's serial
-searches 20 to 31 minutes a corner and the model bench 9 to 16 CPU minutes
-a corner. The benches' logs add up to about 340 CPU minutes of ngspice,
-which alone fill 8 cores for 42 minutes. The plan allows 30 minutes, so
-only fewer or shorter runs in the benches would come near it.
+The CI run took 62 minutes on 8 cores and 445 CPU minutes, the user and
+system time of `.ci/run`, almost all of them in `signoff run` on the whole
+circuit. Its rows took 54 minutes and its planted faults 7 more, most of it
+the model bench on the faulty band bank at tt and ss_cold. The nine
+calibration runs, each 400 ns from enable, took 19 to 30 minutes, the tuning
+bench's serial searches 22 to 32 minutes a corner and the model bench 10 to
+16 CPU minutes a corner. The CPU minutes alone fill 8 cores for 56 minutes.
+The plan allows 30 minutes, so only fewer or shorter runs in the benches
+would come near it.
 
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
