@@ -18,15 +18,6 @@ xcore vdd vss tankp tankn vctrl iref tail0 tail1 tail2 tail3 tail4 bandgate0 ban
 xlinep tankp vss tline
 xlinen tankn vss tline
 
-* tank wiring of the drawn core, from its capacitance extraction
-* The benches run the schematic, since the extraction's 86 one-finger NQS devices run five times slower.
-* 6 fF to the tail and 2 fF to the band nodes go to vss here: both are quiet at 12 GHz.
-xwiretankp tankp vss cparasitic c=13f
-xwiretankn tankn vss cparasitic c=13f
-xwirevctrlp tankp vctrl cparasitic c=8.8f
-xwirevctrln tankn vctrl cparasitic c=8.8f
-xwiretanks tankp tankn cparasitic c=2.3f
-
 * swing detection
 xbias vdd vss iref nbias bias
 xdetector vdd vss tankp tankn vdet vthr nbias det ref peak_detector

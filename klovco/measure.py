@@ -118,6 +118,49 @@ def frequency(time, values, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def trapezoidal_ratio(time, frequency, start, stop):
+    """Phase that trapezoidal integration turns a resonance by over the window, against the true phase.
+
+    Each step h turns a lossless resonance at omega by 2 atan(omega h / 2), not omega h, so a simulated
+    oscillator runs slow by this ratio whatever its steps were. Divide a measured frequency by it."""
+    time = np.asarray(time, float)
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasureError("fewer than two time points")
+    steps = np.diff(time)
+    chosen = (time[1:] > start) & (time[:-1] < stop)
+    if not chosen.any():
+        raise MeasureError(f"no time step between {start:g} and {stop:g} s")
+    turns = 2 * math.pi * frequency * steps[chosen]
+    return float(np.sum(2 * np.arctan(turns / 2)) / np.sum(turns))
+
+
+def corrected_frequency(time, values, start, stop):
+    """Mean frequency in the window, corrected for trapezoidal integration's phase error."""
+    measured = frequency(time, values, start, stop)
+    corrected = measured
+    # Take the ratio at the corrected frequency, which two passes reach within 1e-7
+    for _ in range(2):
+        corrected = measured / trapezoidal_ratio(time, corrected, start, stop)
+    return corrected
+
+
+def corrected_cycle_frequencies(time, values):
+    """(mid times, Hz) of each whole cycle, each corrected for trapezoidal integration's phase error.
+
+    Uses the series 2 atan(x / 2) = x - x^3 / 12, whose next term is below 1e-6 of x at x = 0.2."""
+    time = np.asarray(time, float)
+    middles, frequencies = cycle_frequencies(time, values)
+    edges = rising_crossings(time, values)
+    steps = np.diff(time)
+    cubes = np.concatenate([[0.0], np.cumsum(steps ** 3)])
+    cumulative = np.interp(edges, time, cubes)
+    shares = np.diff(cumulative) / np.diff(edges)
+    corrected = frequencies
+    for _ in range(2):
+        corrected = frequencies / (1 - (2 * math.pi * corrected) ** 2 * shares / 12)
+    return middles, corrected
+
+
 def cycle_amplitudes(time, values):
     """(mid times, peak) of each whole cycle: half the cycle's peak-to-peak."""
     time, values = np.asarray(time, float), np.asarray(values, float)

@@ -183,3 +183,47 @@ def test_complex_raw_file_is_refused(tmp_path):
     path.write_text(RAW.replace("Flags: real", "Flags: complex"))
     with pytest.raises(measure.MeasureError, match="real"):
         measure.read_raw(path)
+
+
+def trapezoidal_tank(hertz, mean_step, stop=6e-9, seed=3):
+    """A lossless LC tank integrated by the trapezoidal rule on uneven steps, as ngspice would."""
+    rng = np.random.default_rng(seed)
+    steps = mean_step * rng.uniform(0.4, 1.6, int(stop / mean_step))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    omega = 2 * np.pi * hertz
+    state = np.array([0.5, 0.0])
+    values = [state[0]]
+    for step in steps:
+        # x' = y, y' = -omega^2 x, solved implicitly over the step
+        system = np.array([[0.0, 1.0], [-omega ** 2, 0.0]]) * step / 2
+        state = np.linalg.solve(np.eye(2) - system, (np.eye(2) + system) @ state)
+        values.append(state[0])
+    return time, np.array(values)
+
+
+@pytest.mark.parametrize("mean_step", [0.5e-12, 1.5e-12, 2.5e-12])
+def test_corrected_frequency_undoes_the_trapezoidal_rule(mean_step):
+    time, values = trapezoidal_tank(12e9, mean_step)
+    measured = measure.frequency(time, values, 1e-9, 6e-9)
+    # The rule runs slow by about (omega h)^2 / 12, which the correction must remove
+    assert measured < 12e9 * (1 - (2 * np.pi * 12e9 * mean_step) ** 2 / 24)
+    assert measure.corrected_frequency(time, values, 1e-9, 6e-9) == pytest.approx(12e9, rel=2e-5)
+
+
+def test_corrected_cycle_frequencies_undo_the_trapezoidal_rule():
+    time, values = trapezoidal_tank(12e9, 2e-12)
+    _, plain = measure.cycle_frequencies(time, values)
+    _, corrected = measure.corrected_cycle_frequencies(time, values)
+    assert plain.mean() < 12e9 * 0.998
+    assert corrected.mean() == pytest.approx(12e9, rel=5e-5)
+
+
+def test_fine_steps_need_almost_no_correction():
+    time, values = sine(12.1e9, step=0.05e-12, stop=2e-9)
+    assert measure.trapezoidal_ratio(time, 12.1e9, 0, 2e-9) == pytest.approx(1, abs=1e-5)
+
+
+def test_correction_outside_the_run_fails():
+    time, values = sine()
+    with pytest.raises(measure.MeasureError, match="no time step"):
+        measure.trapezoidal_ratio(time, 12e9, 6e-9, 7e-9)
