@@ -1,10 +1,10 @@
 """Small-signal resonance of every band, schematic against extraction
 
 Runs the tuning bench's small-signal survey at tt twice: on the schematic of
-vco_core with the estimated tank wiring that the models configuration uses, and
-on Magic's extraction of the drawn core (build/extracted/vco_core.spice, from
-signoff extract) with no estimated wiring. The other blocks stay schematic in
-both. Run it with make survey, outside CI.
+vco_core, whose devices carry the kit's pre_layout=1 estimate, and on Magic's
+extraction of the drawn core (build/extracted/vco_core.spice, from signoff
+extract), which the models configuration simulates. The other blocks stay
+schematic in both. Run it with make survey, outside CI.
 """
 
 import os
@@ -49,13 +49,6 @@ def write_netlists():
 
 def resonance(arguments):
     view, header, netlist, band, control = arguments
-    circuit = core_bench.circuit
-    if view == "extracted":
-        # Drop the estimated tank wiring, which the extraction holds itself
-        def circuit_without_wiring(*positional, **named):
-            return "\n".join(line for line in circuit(*positional, **named).splitlines()
-                             if not line.startswith(("xwiretank", "xwirevctrl")))
-        core_bench.circuit = circuit_without_wiring
     folder = os.path.join(FOLDER, view)
     os.makedirs(folder, exist_ok=True)
     settings = {"dir": folder, "header": header, "netlist": netlist, "vdd": 1.2, "corner": "tt", "seed": 1}

@@ -69,7 +69,8 @@ xpassp4 iref tailb4 gate4 vdd sg13_lv_pmos w=2u l=0.13u
 xoff4 gate4 tail4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * varactors, gates on the tank, source, drain and n-well on vctrl
-* 2.6 um fingers at 0.15 um: Q of 15 to 24 at 12 GHz, the best of the lengths and finger widths tried
+* 2.6 um fingers at 0.15 um, the best Q of the lengths and finger widths tried: 8.9 to 11.2 at 12 GHz
+* over vctrl 0.2 to 1.0 V in the varactor bench at tt
 * 26 um in 10 fingers: with the 0.18 um half, 40 fF of swing per node between 0.2 and 1.0 V
 xvarshortp vctrl tankp vctrl vctrl sg13_lv_pmos w=26u l=0.15u ng=10 rfmode=1
 xvarshortn vctrl tankn vctrl vctrl sg13_lv_pmos w=26u l=0.15u ng=10 rfmode=1

@@ -166,9 +166,8 @@ Findings
      - Open in part. The core is drawn in Magic with its tank nets on a
        TopMetal1 trunk and every varactor gate bar tapped through via arrays.
        By Magic's typical via values each varactor keeps about 1.75 ohm in
-       series, about 1.5 % more tank loss, which no bench simulates. The
-       benches run the schematic, not the extraction (see the extracted
-       devices run finger by finger, in the design failures).
+       series, about 1.5 % more tank loss, which no bench simulates, since
+       every bench runs the capacitance-only extraction.
      - estimate only
    * - A4
      - The AC-coupled upper varactor half has its gates on 20 kohm of rhigh,
@@ -184,14 +183,13 @@ Findings
      - The covering band is 2 at tt and 3 at the slow corners, which leaves
        about 12 fF of room at ff_cold for the extracted wiring.
      - minor
-     - Open in part. The drawn core's extraction runs 137 to 306 MHz
-       above the schematic at tt (make survey, see the design failures),
-       so by the large-signal offsets of the tt tuning run band 4 covers
-       there, with three bands on each side. The benches run the schematic
-       with the extraction's tank wiring (24 fF a node) as estimated loads,
-       which counts the layout twice, and there band 2 covers at tt with
-       bands 0 and 1 above it. The bank was not moved, since centring it on
-       the schematic would leave the extraction with one band below.
+     - Open in part. Every bench now runs the drawn core's extraction, on
+       which band 4 covers at all four corners, with four bands on one side
+       and three on the other (tuning bench in the CI run that the README
+       names). The passives' spread is not yet spanned with a band to
+       spare, since on the extraction the crossing ss_bcs covers only in
+       band 7. The core's redesign for margin on its extraction is to close
+       it.
      - tuning bench's covering band at every corner and at the passives
        crossings, and make survey
    * - A6

@@ -91,25 +91,23 @@ Slow corners starved the tail
 
 Extracted devices run finger by finger
    signoff simulates each finger of an extracted rfmode=1 device as its own
-   non-quasi-static device, 86 in the drawn core against 14 in its
-   schematic. A 20 ns search trial then took about 225 CPU seconds instead
-   of 40, and a tuning run passed its 40 minutes. The models configuration
-   runs the schematic with the extraction's tank wiring as estimated loads.
-   The finger-by-finger extraction also tunes higher than the schematic
-   with its estimated loads. `make survey` puts it 137 to 306 MHz higher at
-   tt and code 24, more in the lower bands, and its band step at 0.6 V is
-   63 to 76 MHz against the schematic's 78 to 88 MHz. Two things in the
-   kit's models cause it. A schematic device (pre_layout=1) carries the
-   kit's own estimate of layout parasitics, on top of which the benches add
-   the extracted wiring. And the kit models a multi-finger rfmode=1 device
-   with far more loss and less capacitance than the same fingers as
-   separate devices. The varactor bench at tt reads the core's 18 um /
-   0.18 um half of 8 fingers at a Q of 6.2 to 10.6 over vctrl 0.2 to
-   1.0 V, and the same fingers as eight devices at a Q of 9.1 to 45.8.
-   Joining the extraction's fingers back into multi-finger devices with
-   pre_layout=0 was tried and dropped, since it moved band 0 about 1 GHz
-   above the schematic. The benches keep the schematic, whose tank is the
-   lossier of the two views.
+   non-quasi-static device, 86 in the drawn core against 12 instances in its
+   schematic, so a 20 ns trial of the core costs 70 to 130 CPU seconds on
+   the extraction. The extraction also tunes higher than the schematic.
+   `make survey` put it 137 to 306 MHz higher at tt and code 24 with the
+   tank wiring estimate on the schematic side. Two things in the kit's
+   models cause it. A schematic device (pre_layout=1) carries the kit's own
+   estimate of layout parasitics, and the kit models a multi-finger rfmode=1
+   device with more loss and about 2 fF more capacitance than the same
+   fingers as separate devices. The varactor bench at tt reads the core's
+   18 um / 0.18 um half of 8 fingers at 22.0 to 42.3 fF and a Q of 6.2 to
+   10.6 over vctrl 0.2 to 1.0 V, and the same fingers as eight devices at
+   20.2 to 40.3 fF and a Q of 9.1 to 45.8. The benches first ran the
+   schematic with the extraction's tank wiring added as estimated loads,
+   which counted the layout twice and missed the extraction's covering band
+   by two bands. Every bench now runs the extraction, and its cost is met by
+   shorter runs, a coarser time step and the correction of trapezoidal
+   integration's phase error (see the README's cost table).
 
 Gear integration damped the tank
    At reltol 1e-4 gear's numerical damping left a 25 ns steady run 0.9 %
