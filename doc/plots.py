@@ -1,7 +1,7 @@
 """The datasheet's plots
 
 Draw tuning.png and swing.png from the model records of model/records.py with the model bench's
-transistor points, and calibration.png from one calibration run of the schematic at tt.
+transistor points, and calibration.png from one calibration run of the drawn core's extraction at tt.
 
 usage: plots.py RECORDS_FOLDER FITS_FOLDER CALIBRATION_FILE OUT_FOLDER
 """
@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 from PIL import Image, PngImagePlugin  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from klovco import calibration_post, measure, model  # noqa: E402
+from klovco import bands, calibration_post, measure, model  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TUNING_CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -207,7 +207,7 @@ def calibration(path, out):
                  xytext=(-4, 0), textcoords="offset points", ha="right", fontsize=8)
     bottom.annotate(f"code {final}", ((time[-1] - ENABLE_AT) * 1e9, final), xytext=(-4, 6),
                     textcoords="offset points", ha="right", fontsize=8)
-    top.set_title("Calibration from enable: schematic at tt, 1.2 V, vctrl 0.6 V, band 2. "
+    top.set_title(f"Calibration from enable: extraction at tt, 1.2 V, vctrl 0.6 V, band {bands.calibration_band('tt')}. "
                   "Shaded: 0.4 to 0.8 V", fontsize=9)
     figure.tight_layout()
     return save(figure, out, "calibration.png")

@@ -50,10 +50,8 @@ def tail_headroom(table):
     return float(table["tail_vsd"][late].min())
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    table = measure.read_wrdata(folder / "calibration.txt")
+def figures(table, vdd):
+    """The run's figures as printed lines, "name = value", with the swing envelope as progress on stderr."""
     time = table["time"]
     difference = table["v(xdut.tankp)"] - table["v(xdut.tankn)"]
 
@@ -64,17 +62,25 @@ def main():
         print(f"at {at * 1e9:.0f} ns swing {amplitudes[index]:.3f} V", file=sys.stderr)
 
     code = code_at_end(table, vdd)
-    print(f"swing_v = {measure.swing(time, difference, time[-1] - 20e-9, time[-1]):.5g}")
-    print(f"code = {code}")
-    print(f"tail_vsd_mv = {tail_headroom(table) * 1e3:.4g}")
-    print(f"power_mw = {power(table, vdd) * 1e3:.4g}")
-    print(f"done_level = {table['v(done)'][-1] / vdd:.3g}")
-    print(f"fail_level = {table['v(fail)'][-1] / vdd:.3g}")
+    lines = [f"swing_v = {measure.swing(time, difference, time[-1] - 20e-9, time[-1]):.5g}",
+             f"code = {code}",
+             f"tail_vsd_mv = {tail_headroom(table) * 1e3:.4g}",
+             f"power_mw = {power(table, vdd) * 1e3:.4g}",
+             f"done_level = {table['v(done)'][-1] / vdd:.3g}",
+             f"fail_level = {table['v(fail)'][-1] / vdd:.3g}"]
     # Count to the end of the search too, since trials move the swing until done
     try:
-        print(f"settle_ns = {(settled(table, vdd, times, amplitudes) - ENABLE_AT) * 1e9:.5g}")
+        lines.append(f"settle_ns = {(settled(table, vdd, times, amplitudes) - ENABLE_AT) * 1e9:.5g}")
     except measure.MeasureError as error:
-        print(f"no settling time: {error}")
+        lines.append(f"no settling time: {error}")
+    return lines
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    for line in figures(measure.read_wrdata(folder / "calibration.txt"), vdd):
+        print(line)
 
 
 if __name__ == "__main__":
