@@ -5,21 +5,20 @@ import random
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from klovco import core_bench, measure, ngspice  # noqa: E402
+from klovco import bands, core_bench, measure, ngspice  # noqa: E402
 from klovco.core_bench import THRESHOLD  # noqa: E402
 
-# Band 2 covers 11.8 to 12.4 GHz at tt, the corner of the mismatch samples
-BAND = 2
 CONTROL = 0.6
 
 
 def main():
     settings = ngspice.environment()
-    ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, seed {settings['seed']}")
+    band = bands.calibration_band(settings["corner"])
+    ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, band {band}, seed {settings['seed']}")
 
-    # Search as the logic does, at the nominal threshold
-    generator = random.Random(settings["seed"] * 1000 + BAND)
-    finals, trials = core_bench.sar_trim(settings, generator, BAND, CONTROL, name="trip")
+    # Search as the logic does, at the nominal threshold, in the corner's calibration band
+    generator = random.Random(settings["seed"] * 1000 + band)
+    finals, trials = core_bench.sar_trim(settings, generator, band, CONTROL, name="trip")
 
     # Take the least clearing code, one above the largest failing trial
     # A trial clears where det ends above ref, since the replica's step to the nominal threshold is zero.
@@ -28,13 +27,14 @@ def main():
     if min(trip + 1, core_bench.CODES - 1) != finals[THRESHOLD] or trip not in trials:
         raise measure.MeasureError(f"trip code {trip} does not match the search's final code {finals[THRESHOLD]}")
 
+    print(f"band = {band}")
     print(f"trip_code = {trip}")
     print(f"final_code = {finals[THRESHOLD]}")
     print(f"trip_swing_v = {trials[trip]['swing']:.4f}")
     print(f"trip_margin_mv = {trials[trip]['margin'] * 1e3:.2f}")
     if trip - 1 in trials:
         print(f"step_below_trip_mv = {(trials[trip]['swing'] - trials[trip - 1]['swing']) * 1e3:.1f}")
-    ngspice.progress(f"band {BAND}: trip code {trip}, swing {trials[trip]['swing']:.3f} V there")
+    ngspice.progress(f"band {band}: trip code {trip}, swing {trials[trip]['swing']:.3f} V there")
 
 
 if __name__ == "__main__":
