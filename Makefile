@@ -83,7 +83,7 @@ $(RECORDS)/summary.txt: model/records.py model/klovco_model.sv model/klovco_mode
 # Draw tuning.png, swing.png and calibration.png into doc/, committed
 # Remake the model records when the model or its parameters change. Take the transistor points from
 # MODEL_FITS as make model-parameters left them. Take the calibration run in DATASHEET_CALIBRATION
-# if it is there, else run it at tt (12 to 18 minutes on one core); delete it to draw a new one.
+# if it is there, else run it at tt (about 25 CPU minutes on one core); delete it to draw a new one.
 datasheet-plots: $(RECORDS)/summary.txt $(CALIBRATION_WAVES)
 	$(PYTHON) doc/plots.py $(RECORDS) $(MODEL_FITS) $(CALIBRATION_WAVES) $(DATASHEET_DOC)
 

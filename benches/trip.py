@@ -9,16 +9,22 @@ from klovco import bands, core_bench, measure, ngspice  # noqa: E402
 from klovco.core_bench import THRESHOLD  # noqa: E402
 
 CONTROL = 0.6
+# Maximum step and tolerance of the trials
+# At 2 ps and reltol 1e-4 a sample takes over 15 minutes under load. TRIP_STEP_PS and TRIP_RELTOL
+# override them to compare settings.
+STEP = float(os.environ.get("TRIP_STEP_PS", "4")) * 1e-12
+RELTOL = float(os.environ.get("TRIP_RELTOL", "1e-3"))
 
 
 def main():
     settings = ngspice.environment()
     band = bands.calibration_band(settings["corner"])
-    ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, band {band}, seed {settings['seed']}")
+    ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, band {band}, seed {settings['seed']}, "
+                     f"{STEP * 1e12:g} ps, reltol {RELTOL:g}")
 
     # Search as the logic does, at the nominal threshold, in the corner's calibration band
     generator = random.Random(settings["seed"] * 1000 + band)
-    finals, trials = core_bench.sar_trim(settings, generator, band, CONTROL, name="trip")
+    finals, trials = core_bench.sar_trim(settings, generator, band, CONTROL, name="trip", step=STEP, reltol=RELTOL)
 
     # Take the least clearing code, one above the largest failing trial
     # A trial clears where det ends above ref, since the replica's step to the nominal threshold is zero.
