@@ -78,18 +78,21 @@ def circuit(settings, tail_schedules, band, control_points, kicks, threshold=THR
     return "\n".join(lines)
 
 
-def transient(name, body, stop, vectors=()):
-    """Run a transient with a 2 ps step and return the tank's difference, the control and any vectors."""
+def transient(name, body, stop, vectors=(), step=2e-12, reltol=None):
+    """Run a transient with a 2 ps step and return the tank's difference, the control and any vectors.
+
+    A given step replaces the 2 ps, and a given reltol overrides the configuration's."""
     saved = {"differential": "v(tankp) - v(tankn)", "control": "v(vctrl)", "tail": "v(xcore.tail)", **dict(vectors)}
     nodes = sorted({node for expression in saved.values() for node in _nodes(expression)})
     deck = "\n".join([
         f"* klovco {name}",
         body,
+        *([f".option reltol={reltol:g}"] if reltol else []),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(nodes),
-        f"tran 2p {stop:.6g} 0 2p",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         *(f"let {key} = {expression}" for key, expression in saved.items()),
         f"wrdata {name}.txt " + " ".join(saved),
         ".endc",
@@ -145,7 +148,7 @@ def replica_steps(settings, thresholds, threshold=THRESHOLD):
 
 
 def sar_trim(settings, generator, band, control, thresholds=(THRESHOLD,), swing_to_clear=None, dwell=20e-9,
-             name="trim", steps=None):
+             name="trim", steps=None, step=2e-12, reltol=None):
     """Search the tail code as the calibration logic does, one short run a trial, for several thresholds.
 
     Each trial runs at the nominal threshold and is judged at every threshold: it clears where the
@@ -154,7 +157,7 @@ def sar_trim(settings, generator, band, control, thresholds=(THRESHOLD,), swing_
     thresholds' searches. Returns the final code per threshold (the smallest code that clears, plus
     one, at most 31) and each trial's swing and detector margin at the nominal threshold. Pass the
     replica's steps where several searches run at once, since each search would otherwise run them
-    in the same folder."""
+    in the same folder. step and reltol pass to each trial's transient."""
     if swing_to_clear is None and steps is None:
         steps = replica_steps(settings, thresholds)
     trials = {}
@@ -164,7 +167,8 @@ def sar_trim(settings, generator, band, control, thresholds=(THRESHOLD,), swing_
         if code not in trials:
             kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
             body = circuit(settings, constant_code(code), band, [(0.0, control), (dwell, control)], kicks)
-            data = transient(f"{name}_band{band}_code{code}", body, dwell, {"detector": "v(det) - v(ref)"})
+            data = transient(f"{name}_band{band}_code{code}", body, dwell, {"detector": "v(det) - v(ref)"},
+                             step=step, reltol=reltol)
             late = data["time"] >= dwell - 2e-9
             trials[code] = {"swing": window_swing(data["time"], data["differential"], dwell - 2e-9, dwell),
                             "margin": float(data["detector"][late].mean()),
