@@ -2,34 +2,112 @@
 
 import os
 import random
+import resource
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from klovco import core_bench, measure, ngspice  # noqa: E402
+from klovco.core_bench import BANDS, CODES, circuit, transient  # noqa: E402
 
 TARGET = 12.4e9
 TANK_SWING = 0.4
 ACCURACY = 20e6
+SURVEY_CODE = 24
+CONTROLS = np.round(np.arange(0.2, 1.0001, 0.1), 3)
+CONTROL_LOW, CONTROL_HIGH = 0.2, 1.0
+
+# Large-signal frequency less small-signal at the control's ends, from the tuning bench at tt
+OFFSETS = {CONTROL_LOW: -49e6, CONTROL_HIGH: 68e6}
+
+# Locate and measure with the cheap step and tolerance; BUFFER_REFERENCE=1 measures once more at the
+# configured ones, to check the cheap setting against
+CHEAP = {"step": 4e-12, "reltol": 1e-3}
+REFERENCE = {"step": 2e-12, "reltol": None}
+LOCATE_RUNS = 3
+
+# Trim from rest, as the calibration's comparator sees it 20 ns after a code change
+DWELL = 20e-9
+SEED_ABOVE_START = 2
+
+# Start at code 31 so that the tank swings at once, then settle at the code
+START_CODE = CODES - 1
+START = 2e-9
+STOP = 14e-9
+WINDOW = 2e-9
 
 
-def control_for(settings, generator, code):
-    """The first band, from the top, that reaches the target at this code, and the control that gives it there."""
-    for band in range(core_bench.BANDS):
-        control, frequency, _ = core_bench.ramp_run(settings, generator, band, code)
-        ngspice.progress(f"band {band}: {frequency.min() / 1e9:.3f} to {frequency.max() / 1e9:.3f} GHz")
-        if frequency.max() < TARGET:
-            raise measure.MeasureError(f"band {band} tops out at {frequency.max() / 1e9:.3f} GHz, under the target")
-        if frequency.min() <= TARGET:
-            # Smooth over 25 cycles, then take the first control that falls to the target
-            smooth = np.convolve(frequency, np.ones(25) / 25, mode="valid")
-            levels = np.convolve(control, np.ones(25) / 25, mode="valid")
-            at = int(np.argmax(smooth <= TARGET))
-            near = np.abs(levels - levels[at]) <= 0.05
-            slope = np.polyfit(levels[near], smooth[near], 1)[0]
-            return band, float(levels[at]), float(slope)
-    raise measure.MeasureError("no band reaches down to the target")
+def predicted_low(settings, band):
+    """The band's predicted large-signal frequency at the top of the control range."""
+    return core_bench.small_signal_admittance(settings, band, CONTROL_HIGH, SURVEY_CODE)[0] + OFFSETS[CONTROL_HIGH]
+
+
+def first_band(settings, band):
+    """The first band from the given one down whose predicted range reaches down to the target."""
+    while predicted_low(settings, band) > TARGET:
+        band += 1
+        if band == BANDS:
+            raise measure.MeasureError("no band reaches down to the target")
+    return band
+
+
+def control_for(settings, band):
+    """The control at which the predicted frequency falls to the target in the band, and the slope there."""
+    resonances = np.array([core_bench.small_signal_admittance(settings, band, control, SURVEY_CODE)[0]
+                           for control in CONTROLS])
+    frequencies = resonances + np.interp(CONTROLS, list(OFFSETS), list(OFFSETS.values()))
+    if np.any(np.diff(frequencies) >= 0):
+        raise measure.MeasureError(f"band {band}: the small-signal frequency does not fall with the control")
+    control = float(np.interp(TARGET, frequencies[::-1], CONTROLS[::-1]))
+    slope = float(np.interp(control, (CONTROLS[1:] + CONTROLS[:-1]) / 2, np.diff(frequencies) / np.diff(CONTROLS)))
+    ngspice.progress(f"band {band} predicted {frequencies[-1] / 1e9:.3f} to {frequencies[0] / 1e9:.3f} GHz, "
+                     f"target at {control:.3f} V, {slope / 1e9:.2f} GHz/V")
+    return control, slope
+
+
+def trim(settings, generator, band, control):
+    """The least code whose tank swings to TANK_SWING 20 ns from rest, stepping from a seed near the start code.
+
+    Since a higher code never swings less, this is the code that a binary search finds."""
+    swings = {}
+
+    # Run one trial code, once
+    def swing(code):
+        if code not in swings:
+            kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
+            body = circuit(settings, core_bench.constant_code(code), band, [(0.0, control), (DWELL, control)], kicks)
+            data = transient(f"trim_band{band}_code{code}", body, DWELL, **CHEAP)
+            swings[code] = core_bench.window_swing(data["time"], data["differential"], DWELL - WINDOW, DWELL)
+            ngspice.progress(f"trim: band {band} code {code:2d} swing {swings[code]:.3f} V")
+        return swings[code]
+
+    seed = core_bench.start_code(settings, band, control) + SEED_ABOVE_START
+    code = core_bench.least_code(seed, lambda code: swing(code) >= TANK_SWING)
+    if code is None:
+        raise measure.MeasureError(f"trim: band {band} does not reach {TANK_SWING} V at code {CODES - 1}")
+    if code == 1:
+        raise measure.MeasureError(f"trim: band {band} reaches {TANK_SWING} V at code 1")
+    return code
+
+
+def steady(settings, generator, band, control, code, setting):
+    """The tank's frequency and swing and the buffer's swing over the last 2 ns at one code and control."""
+    name = f"steady_band{band}_v{control:.4f}_code{code}_step{setting['step'] * 1e12:g}p"
+    schedules = [[(0.0, (START_CODE >> bit) & 1), (START, (code >> bit) & 1)] for bit in range(5)]
+    kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
+    body = circuit(settings, schedules, band, [(0.0, control), (STOP, control)], kicks)
+    data = transient(name, body, STOP, {"output": "v(outp) - v(outn)"}, step=setting["step"],
+                     reltol=setting["reltol"])
+    time, differential = data["time"], data["differential"]
+    frequency = measure.corrected_frequency(time, differential, STOP - WINDOW, STOP)
+    tank = measure.swing(time, differential, STOP - WINDOW, STOP)
+    earlier = measure.swing(time, differential, STOP - 2 * WINDOW, STOP - WINDOW)
+    output = measure.swing(time, data["output"], STOP - WINDOW, STOP)
+    ngspice.progress(f"band {band} code {code} at {control:.4f} V: {frequency / 1e9:.4f} GHz, tank {tank:.4f} V "
+                     f"({(tank - earlier) * 1e3:+.1f} mV over the {WINDOW * 1e9:.0f} ns before), "
+                     f"buffer {output * 1e3:.2f} mV")
+    return frequency, tank, output
 
 
 def main():
@@ -37,39 +115,38 @@ def main():
     generator = random.Random(settings["seed"])
     ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, seed {settings['seed']}")
 
-    # Find the code of the tank swing in the top band
-    # Ramp at that code rather than a fixed one, since code 22 at the fast corners pulled band 0 under the target
-    finals, _ = core_bench.sar_trim(settings, generator, 0, 0.6, swing_to_clear=TANK_SWING, name="ramp_trim")
-    ramp_code = finals[None] - 1
-    ngspice.progress(f"band 0: code {ramp_code} gives the tank swing at 0.6 V")
+    # Find the first band, from the top, whose predicted range reaches down to the target
+    band = first_band(settings, 0)
+    control, slope = control_for(settings, band)
 
-    # Find band and control for the target frequency
-    band, control, slope = control_for(settings, generator, ramp_code)
-    ngspice.progress(f"band {band} at {control:.3f} V, {slope / 1e9:.2f} GHz/V")
+    # Trim, then move the control until the tank runs at the target; take the next band if it cannot
+    while True:
+        code = trim(settings, generator, band, control)
+        for _ in range(LOCATE_RUNS):
+            frequency, tank, output = steady(settings, generator, band, control, code, CHEAP)
+            if abs(frequency - TARGET) <= ACCURACY / 2 or (control == CONTROL_HIGH and frequency > TARGET):
+                break
+            control = min(max(control + (TARGET - frequency) / slope, CONTROL_LOW), CONTROL_HIGH)
+        if frequency <= TARGET + ACCURACY:
+            break
+        ngspice.progress(f"band {band} stays at {frequency / 1e9:.4f} GHz at {control} V, trying the next band")
+        band = first_band(settings, band + 1)
+        control, slope = control_for(settings, band)
 
-    # Trim the tail to the least code that gives the tank swing
-    finals, _ = core_bench.sar_trim(settings, generator, band, control, swing_to_clear=TANK_SWING, name="trim")
-    code = finals[None] - 1
-
-    # Measure the buffer at that point
-    vectors = {"output": "v(outp) - v(outn)"}
-    data, frequency, tank = core_bench.steady_run(settings, generator, band, control, code, stop=20e-9,
-                                                         vectors=vectors)
-
-    # Correct the control once for the frequency pulled by the trimmed code's swing
+    # Measure again at the configured step and tolerance where asked, to check the cheap setting against
+    if os.environ.get("BUFFER_REFERENCE") == "1":
+        frequency, tank, output = steady(settings, generator, band, control, code, REFERENCE)
     if abs(frequency - TARGET) > ACCURACY:
-        control = min(max(control + (TARGET - frequency) / slope, 0.2), 1.0)
-        ngspice.progress(f"at {frequency / 1e9:.3f} GHz, control moved to {control:.3f} V")
-        data, frequency, tank = core_bench.steady_run(settings, generator, band, control, code, stop=20e-9,
-                                                         vectors=vectors)
-    stop = data["time"][-1]
-    output = measure.swing(data["time"], data["output"], stop - 2e-9, stop)
+        raise measure.MeasureError(f"the tank runs at {frequency / 1e9:.4f} GHz, not within "
+                                   f"{ACCURACY / 1e6:.0f} MHz of the target")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"band = {band}")
     print(f"control_v = {control:.4f}")
     print(f"code = {code}")
     print(f"frequency_ghz = {frequency / 1e9:.4f}")
     print(f"tank_swing_v = {tank:.4f}")
     print(f"swing_mv = {output * 1e3:.2f}")
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
 
 
 if __name__ == "__main__":

@@ -2,33 +2,46 @@
 
 import os
 import random
+import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from klovco import core_bench, measure, ngspice  # noqa: E402
-from klovco.core_bench import BANDS, THRESHOLD, circuit, transient, window_swing  # noqa: E402
+from klovco import bands, core_bench, measure, ngspice  # noqa: E402
+from klovco.core_bench import BANDS, CODES, THRESHOLD, circuit, transient, window_swing  # noqa: E402
 
 THRESHOLD_SHIFTS = {"lower_threshold": -0.02, "upper_threshold": 0.02}
 TRIM_CONTROL = 0.6
 SURVEY_CODE = 24
 # Run one simulation at a time under signoff run, which counts a command bench as one core;
-# TUNING_WORKERS=3 runs the bench alone three times as fast
+# TUNING_WORKERS=2 runs the bench alone twice as fast
 WORKERS = int(os.environ.get("TUNING_WORKERS", "1"))
-RETRIES = 2
 
 CONTROL_LOW, CONTROL_HIGH = 0.2, 1.0
-HOLD = 10e-9
-RAMP = 40e-9
-END_HOLD = 2e-9
 
 # Frequency range that a band must cover, from the specification
 COVER_LOW, COVER_HIGH = 11.8e9, 12.4e9
 
-# Large-signal band ends less small-signal ones before any ramp, from band 1 at tt: the swing narrows the range
-PRIOR_OFFSETS = {"high": -40e6, "low": 70e6}
+# Large-signal band ends less the small-signal ones at code 24, in the calibration band at tt on the
+# extraction: the swing narrows the range
+PRIOR_OFFSETS = {"high": -49e6, "low": 68e6}
+
+# Time step, tolerance and ramp timing. The reference setting is the bench before it was made cheaper;
+# TUNING_REFERENCE=1 judges the calibration band alone with it, to check the cheap setting against.
+CHEAP = {"step": 4e-12, "reltol": 1e-3, "start": 2e-9, "settle": 4e-9, "ramp": 16e-9, "end": 2e-9}
+REFERENCE = {"step": 2e-12, "reltol": None, "start": 0.0, "settle": 10e-9, "ramp": 40e-9, "end": 2e-9}
+START_CODE = CODES - 1
+WINDOW = 2e-9
+DWELL = 20e-9
+
+# Trip code less start code in the calibration band at tt on the extraction, to seed its trim
+TRIP_ABOVE_START = 5
+
+
+def timing():
+    return REFERENCE if os.environ.get("TUNING_REFERENCE") == "1" else CHEAP
 
 
 def survey(settings):
@@ -50,72 +63,118 @@ def _resonance(arguments):
     return core_bench.small_signal_admittance(settings, band, control, SURVEY_CODE)
 
 
-def covering_guess(table, judged):
-    """The band whose range, predicted from the small-signal survey, covers with the most margin.
-
-    Where large-signal ramps exist, their offset from the survey at each end corrects the prediction,
-    and before them the offsets seen at tt do."""
-    offsets = {"high": [], "low": []}
-    for band, figures in judged.items():
-        offsets["high"].append(figures["high"] - table[band][CONTROL_LOW])
-        offsets["low"].append(figures["low"] - table[band][CONTROL_HIGH])
-    high_offset = float(np.mean(offsets["high"])) if offsets["high"] else PRIOR_OFFSETS["high"]
-    low_offset = float(np.mean(offsets["low"])) if offsets["low"] else PRIOR_OFFSETS["low"]
-    margins = {band: min(COVER_LOW - (table[band][CONTROL_HIGH] + low_offset),
-                         table[band][CONTROL_LOW] + high_offset - COVER_HIGH) for band in range(BANDS)}
+def covering_guess(table):
+    """The band whose range, predicted from the small-signal survey and the offsets seen at tt, covers with
+    the most margin."""
+    margins = {band: min(COVER_LOW - (table[band][CONTROL_HIGH] + PRIOR_OFFSETS["low"]),
+                         table[band][CONTROL_LOW] + PRIOR_OFFSETS["high"] - COVER_HIGH) for band in range(BANDS)}
     return max(margins, key=margins.get)
 
 
-def tuning_run(settings, generator, band, code):
-    """Hold vctrl low, ramp it to the top and return the band's figures."""
-    name = f"band{band}_code{code}"
-    stop = HOLD + RAMP + END_HOLD
-    schedules = [[(0.0, (code >> bit) & 1)] for bit in range(5)]
-    control = [(0.0, CONTROL_LOW), (HOLD, CONTROL_LOW), (HOLD + RAMP, CONTROL_HIGH), (stop, CONTROL_HIGH)]
+def tuning_run(arguments):
+    """Hold vctrl low, ramp it to the top and return the band's figures at one code.
+
+    The tail starts at code 31 so that the tank swings at once, then steps down to the code, which
+    turns the top bit off alone. One run a code: a step that turns the top bit on, as from code 15
+    to 16, stops the tank for about 8 ns."""
+    settings, seed, band, code = arguments
+    generator = random.Random(seed)
+    setting = timing()
+    start, settle, ramp, end = setting["start"], setting["settle"], setting["ramp"], setting["end"]
+    name = f"ramp_band{band}_code{code}"
+    settled, stop = start + settle, start + settle + ramp + end
+    schedules = [[(0.0, (START_CODE >> bit) & 1), (start, (code >> bit) & 1)] if start else [(0.0, (code >> bit) & 1)]
+                 for bit in range(5)]
+    control = [(0.0, CONTROL_LOW), (settled, CONTROL_LOW), (settled + ramp, CONTROL_HIGH), (stop, CONTROL_HIGH)]
     kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
-    data = transient(name, circuit(settings, schedules, band, control, kicks), stop)
+    data = transient(name, circuit(settings, schedules, band, control, kicks), stop,
+                     step=setting["step"], reltol=setting["reltol"])
     time, differential = data["time"], data["differential"]
 
-    # Check that the tank runs before the ramp
-    settled = window_swing(time, differential, HOLD - 2e-9, HOLD)
-    if settled < 0.1:
-        raise measure.MeasureError(f"{name}: swing {settled:.3f} V before the ramp, the tank does not oscillate")
-    held = (time >= HOLD - 2e-9) & (time <= HOLD)
+    # Check that the tank runs and has settled before the ramp
+    swing = window_swing(time, differential, settled - WINDOW, settled)
+    if swing < 0.1:
+        raise measure.MeasureError(f"{name}: swing {swing:.3f} V before the ramp, the tank does not oscillate")
+    earlier = window_swing(time, differential, settled - WINDOW, settled - WINDOW / 2)
+    later = window_swing(time, differential, settled - WINDOW / 2, settled)
+    held = (time >= settled - WINDOW) & (time <= settled)
     tail = float(data["tail"][held].mean())
 
     # Frequency at both ends, from the holds
-    high = measure.frequency(time, differential, HOLD - 2e-9, HOLD)
-    low = measure.frequency(time, differential, HOLD + RAMP + 0.2e-9, stop)
+    high = measure.corrected_frequency(time, differential, settled - WINDOW, settled)
+    low = measure.corrected_frequency(time, differential, settled + ramp + 0.2e-9, stop)
 
     # Frequency against vctrl over the ramp
-    middles, frequencies = measure.cycle_frequencies(time, differential)
-    ramp = (middles >= HOLD) & (middles <= HOLD + RAMP)
-    control_at = np.interp(middles[ramp], time, data["control"])
-    mean, peak = measure.tuning_gain(control_at, frequencies[ramp])
+    middles, frequencies = measure.corrected_cycle_frequencies(time, differential)
+    inside = (middles >= settled) & (middles <= settled + ramp)
+    control_at = np.interp(middles[inside], time, data["control"])
+    mean, peak = measure.tuning_gain(control_at, frequencies[inside])
 
     # Take the extremes over the ramp too, smoothed over 25 cycles, in case the curve is not monotonic
-    smooth = np.convolve(frequencies[ramp], np.ones(25) / 25, mode="valid")
+    smooth = np.convolve(frequencies[inside], np.ones(25) / 25, mode="valid")
     figures = {"low": min(low, smooth.min()), "high": max(high, smooth.max()),
-               "kvco_mean": mean, "kvco_peak": peak, "swing": settled, "tail": tail}
+               "kvco_mean": mean, "kvco_peak": peak, "swing": swing, "tail": tail}
     ngspice.progress(f"{name}: {figures['low'] / 1e9:.4f} to {figures['high'] / 1e9:.4f} GHz, "
-                     f"Kvco mean {mean / 1e9:.3f} peak {peak / 1e9:.3f} GHz/V, swing {settled:.3f} V")
-    return figures
+                     f"Kvco mean {mean / 1e9:.3f} peak {peak / 1e9:.3f} GHz/V, swing {swing:.3f} V "
+                     f"({(later - earlier) * 1e3:+.1f} mV over the hold's last {WINDOW * 1e9:.0f} ns)")
+    return code, figures
+
+
+def trim(settings, generator, band, steps, seeds, setting):
+    """Find the least code that clears the detector at each threshold, by 20 ns trials from rest near seeds.
+
+    A trial is the calibration's: the comparator samples 20 ns after a code change. Since a higher code
+    never clears less, stepping from a good seed to the edge gives the same code as the logic's binary
+    search in fewer trials. Returns the least clearing code per threshold."""
+    trials = {}
+
+    # Run one trial code, once
+    def margin(code):
+        if code not in trials:
+            kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
+            body = circuit(settings, core_bench.constant_code(code), band, [(0.0, TRIM_CONTROL), (DWELL, TRIM_CONTROL)],
+                           kicks)
+            data = transient(f"trim_band{band}_code{code}", body, DWELL, {"detector": "v(det) - v(ref)"},
+                             step=setting["step"], reltol=setting["reltol"])
+            late = data["time"] >= DWELL - WINDOW
+            trials[code] = float(data["detector"][late].mean())
+            swing = window_swing(data["time"], data["differential"], DWELL - WINDOW, DWELL)
+            ngspice.progress(f"trim: band {band} code {code:2d} swing {swing:.3f} V, "
+                             f"detector over replica {trials[code] * 1e3:+.1f} mV")
+        return trials[code]
+
+    least = {}
+    for level in sorted(steps):
+        code = core_bench.least_code(seeds[level], lambda code: margin(code) > steps[level])
+        if code is None:
+            raise measure.MeasureError(f"trim: band {band} does not clear at code {CODES - 1}, "
+                                       "where calibration fails")
+        if code == 1:
+            raise measure.MeasureError(f"trim: band {band} clears at code 1, where calibration fails")
+        least[level] = code
+    return least
 
 
 def judge_band(arguments):
     """Trim the tail in one band at both threshold shifts, then ramp vctrl at each final code."""
-    settings, band, steps = arguments
+    settings, band, steps, seeds = arguments
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setting = timing()
     generator = random.Random(settings["seed"] * 1000 + band)
-    thresholds = [THRESHOLD + shift for shift in THRESHOLD_SHIFTS.values()] + [THRESHOLD]
-    finals, trials = core_bench.sar_trim(settings, generator, band, TRIM_CONTROL, thresholds=thresholds,
-                                         name="trim", steps=steps)
-    codes = {key: finals[THRESHOLD + shift] for key, shift in THRESHOLD_SHIFTS.items()}
-    runs = {code: tuning_run(settings, generator, band, code) for code in sorted(set(codes.values()))}
+    least = trim(settings, generator, band, steps, seeds, setting)
+
+    # Take the logic's final code, one above the least clearing code
+    codes = {key: min(least[THRESHOLD + shift] + 1, CODES - 1) for key, shift in THRESHOLD_SHIFTS.items()}
+    ramped = sorted(set(codes.values()))
+    runs = dict(tuning_run((settings, generator.randrange(1 << 30), band, code))
+                for code in (ramped[:1] if setting is REFERENCE else ramped))
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # Keep the worse of the two threshold shifts in every figure
     return {
         "band": band,
-        "trip_code": finals[THRESHOLD] - 2,
+        "least": least,
+        "trip_code": least[THRESHOLD] - 1,
         "final_codes": codes,
         "low": max(run["low"] for run in runs.values()),
         "high": min(run["high"] for run in runs.values()),
@@ -123,6 +182,7 @@ def judge_band(arguments):
         "kvco_peak": max(run["kvco_peak"] for run in runs.values()),
         "swing": min(run["swing"] for run in runs.values()),
         "tail_vsd": settings["vdd"] - runs[max(runs)]["tail"],
+        "cpu": spent.ru_utime + spent.ru_stime - used.ru_utime - used.ru_stime,
     }
 
 
@@ -131,35 +191,46 @@ def worse_mean(values, low=0.5e9, high=1.6e9):
     return min(values, key=lambda value: min(value - low, high - value))
 
 
+def report(result):
+    ngspice.progress(f"band {result['band']}: final codes " + ", ".join(
+        f"{code} at the {key.replace('_', ' ')}" for key, code in result["final_codes"].items())
+        + f", trip code {result['trip_code']}, {result['cpu'] / 60:.1f} CPU minutes")
+
+
+def margins(figures):
+    """Margins of a band's range past the specification's two ends."""
+    return COVER_LOW - figures["low"], figures["high"] - COVER_HIGH
+
+
 def main():
     settings = ngspice.environment()
     ngspice.progress(f"corner {settings['corner']}, vdd {settings['vdd']} V, seed {settings['seed']}")
+    calibration = bands.calibration_band(settings["corner"])
 
     # Survey the bands small-signal
     table = survey(settings)
     steps = [abs(table[band][TRIM_CONTROL] - table[band + 1][TRIM_CONTROL]) for band in range(BANDS - 1)]
 
-    # Judge both extreme bands and the likeliest covering band at once
+    # Judge the calibration band first, its trim seeded from its start code
     thresholds = [THRESHOLD + shift for shift in THRESHOLD_SHIFTS.values()] + [THRESHOLD]
     replica = core_bench.replica_steps(settings, thresholds)
-    judged = {}
-    guess = covering_guess(table, judged)
+    guess = covering_guess(table)
+    others = set() if timing() is REFERENCE else {0, BANDS - 1, guess} - {calibration}
+    started = {band: core_bench.start_code(settings, band, TRIM_CONTROL) for band in sorted(others | {calibration})}
+    seeds = {level: started[calibration] + TRIP_ABOVE_START + 1 for level in thresholds}
+    ngspice.progress(f"survey's guess band {guess}, judging bands " + ", ".join(
+        f"{band} (starts at code {code})" for band, code in started.items()))
+    judged = {calibration: judge_band((settings, calibration, replica, seeds))}
+    report(judged[calibration])
+
+    # Judge both extreme bands and the survey's guess, seeded by the calibration band's codes above its start code
+    above = {level: code - started[calibration] for level, code in judged[calibration]["least"].items()}
     with ProcessPoolExecutor(WORKERS) as pool:
-        for result in pool.map(judge_band, [(settings, band, replica) for band in sorted({0, BANDS - 1, guess})]):
+        for result in pool.map(judge_band, [(settings, band, replica, {level: started[band] + step
+                                                                       for level, step in above.items()})
+                                            for band in sorted(others)]):
             judged[result["band"]] = result
-
-    # Try the next guess, corrected by the ramps, until a judged band covers
-    def margin(band):
-        return min(COVER_LOW - judged[band]["low"], judged[band]["high"] - COVER_HIGH)
-
-    for _ in range(RETRIES):
-        if max(margin(band) for band in judged) >= 0:
-            break
-        guess = covering_guess(table, judged)
-        if guess in judged:
-            break
-        ngspice.progress(f"no judged band covers yet, trying band {guess}")
-        judged[guess] = judge_band((settings, guess, replica))
+            report(result)
 
     # Print every judged band
     for band in sorted(judged):
@@ -174,15 +245,28 @@ def main():
         print(f"kvco_peak_ghz_per_v = {figures['kvco_peak'] / 1e9:.4f}")
     print(f"band_step_mhz = {max(steps) / 1e6:.1f}")
 
-    # Report the band that covers the range with the most margin
-    covering = max(judged, key=margin)
+    # Report the band that covers the range with the most margin, covering or not
+    covering = max(judged, key=lambda band: min(margins(judged[band])))
+    low_margin, high_margin = margins(judged[covering])
     print(f"covering_band = {covering}")
     print(f"band_low_ghz = {judged[covering]['low'] / 1e9:.4f}")
     print(f"band_high_ghz = {judged[covering]['high'] / 1e9:.4f}")
+    print(f"covering_low_margin_mhz = {low_margin / 1e6:.1f}")
+    print(f"covering_high_margin_mhz = {high_margin / 1e6:.1f}")
     print(f"trip_code = {judged[covering]['trip_code']}")
-    print(f"start_code = {core_bench.start_code(settings, covering, TRIM_CONTROL)}")
+    if covering not in started:
+        started[covering] = core_bench.start_code(settings, covering, TRIM_CONTROL)
+    print(f"start_code = {started[covering]}")
     print(f"tail_vsd_v = {judged[covering]['tail_vsd']:.4f}")
-    ngspice.progress(f"band {covering} covers with {margin(covering) / 1e6:.0f} MHz of margin")
+
+    # Report the calibration band's own margin, which is negative where the table names a band that does not cover
+    print(f"calibration_band = {calibration}")
+    print(f"calibration_band_margin_mhz = {min(margins(judged[calibration])) / 1e6:.1f}")
+
+    # Sum the CPU of every ngspice run, the pool's included once it has closed
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
+    ngspice.progress(f"band {covering} covers with {min(low_margin, high_margin) / 1e6:.0f} MHz of margin")
 
 
 if __name__ == "__main__":

@@ -196,6 +196,24 @@ def sar_trim(settings, generator, band, control, thresholds=(THRESHOLD,), swing_
     return finals, trials
 
 
+def least_code(seed, clears, low=1, high=CODES - 1):
+    """The least code from low to high for which clears(code) holds, stepping one code at a time from seed.
+
+    clears must hold at every code above one where it holds, as the tank's swing grows with the code;
+    then this is the code that a binary search finds, in fewer trials from a good seed. Returns None
+    where no code up to high clears."""
+    code = min(max(seed, low), high)
+    if clears(code):
+        while code > low and clears(code - 1):
+            code -= 1
+        return code
+    while code < high:
+        code += 1
+        if clears(code):
+            return code
+    return None
+
+
 def small_signal_admittance(settings, band, control, code, low=9e9, high=15e9, points=601):
     """Differential admittance of the tank with the tail at code, at the frequency where it is real.
 
