@@ -25,7 +25,7 @@ OFFSETS = {CONTROL_LOW: -49e6, CONTROL_HIGH: 68e6}
 # configured ones, to check the cheap setting against
 CHEAP = {"step": 4e-12, "reltol": 1e-3}
 REFERENCE = {"step": 2e-12, "reltol": None}
-LOCATE_RUNS = 3
+LOCATE_RUNS = 4
 
 # Trim from rest, as the calibration's comparator sees it 20 ns after a code change
 DWELL = 20e-9
@@ -57,10 +57,18 @@ def control_for(settings, band):
     resonances = np.array([core_bench.small_signal_admittance(settings, band, control, SURVEY_CODE)[0]
                            for control in CONTROLS])
     frequencies = resonances + np.interp(CONTROLS, list(OFFSETS), list(OFFSETS.values()))
-    if np.any(np.diff(frequencies) >= 0):
+
+    # Take the first fall to the target from the bottom of the control range, and the slope of that step
+    below = np.nonzero(frequencies <= TARGET)[0]
+    if not len(below):
+        raise measure.MeasureError(f"band {band} is predicted to stay above the target")
+    index = max(below[0], 1)
+    share = (frequencies[index - 1] - TARGET) / (frequencies[index - 1] - frequencies[index])
+    control = float(min(max(CONTROLS[index - 1] + share * (CONTROLS[index] - CONTROLS[index - 1]), CONTROL_LOW),
+                        CONTROL_HIGH))
+    slope = float((resonances[index] - resonances[index - 1]) / (CONTROLS[index] - CONTROLS[index - 1]))
+    if slope >= 0:
         raise measure.MeasureError(f"band {band}: the small-signal frequency does not fall with the control")
-    control = float(np.interp(TARGET, frequencies[::-1], CONTROLS[::-1]))
-    slope = float(np.interp(control, (CONTROLS[1:] + CONTROLS[:-1]) / 2, np.diff(frequencies) / np.diff(CONTROLS)))
     ngspice.progress(f"band {band} predicted {frequencies[-1] / 1e9:.3f} to {frequencies[0] / 1e9:.3f} GHz, "
                      f"target at {control:.3f} V, {slope / 1e9:.2f} GHz/V")
     return control, slope
@@ -122,10 +130,16 @@ def main():
     # Trim, then move the control until the tank runs at the target; take the next band if it cannot
     while True:
         code = trim(settings, generator, band, control)
-        for _ in range(LOCATE_RUNS):
+        last = None
+        for run in range(LOCATE_RUNS):
             frequency, tank, output = steady(settings, generator, band, control, code, CHEAP)
-            if abs(frequency - TARGET) <= ACCURACY / 2 or (control == CONTROL_HIGH and frequency > TARGET):
+            if (abs(frequency - TARGET) <= ACCURACY / 2 or (control == CONTROL_HIGH and frequency > TARGET)
+                    or run == LOCATE_RUNS - 1):
                 break
+            # Take the slope from the last two runs once there are two, since the swing flattens the tuning
+            if last and last[0] != control and (frequency - last[1]) * (control - last[0]) < 0:
+                slope = (frequency - last[1]) / (control - last[0])
+            last = (control, frequency)
             control = min(max(control + (TARGET - frequency) / slope, CONTROL_LOW), CONTROL_HIGH)
         if frequency <= TARGET + ACCURACY:
             break
