@@ -31,10 +31,11 @@ LOCATE_RUNS = 4
 DWELL = 20e-9
 SEED_ABOVE_START = 2
 
-# Start at code 31 so that the tank swings at once, then settle at the code
+# Start at code 31 so that the tank swings at once, then settle at the code; near the start code the
+# swing still grows by 1 mV a ns after 12 ns
 START_CODE = CODES - 1
 START = 2e-9
-STOP = 14e-9
+STOP = 20e-9
 WINDOW = 2e-9
 
 
