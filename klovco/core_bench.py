@@ -31,8 +31,10 @@ def constant_code(code):
     return [[(0.0, (code >> bit) & 1)] for bit in range(5)]
 
 
-def circuit(settings, tail_schedules, band, control_points, kicks, threshold=THRESHOLD):
-    """Core, lines, loads and sources; tail_schedules holds one (time, level) list per bit."""
+def circuit(settings, tail_schedules, band, control_points, kicks, threshold=THRESHOLD, band_schedules=None):
+    """Core, lines, loads and sources; tail_schedules holds one (time, level) list per bit.
+
+    band_schedules, where given, holds one (time, level) list per band bit and replaces band."""
     vdd = settings["vdd"]
     lines = [ngspice.includes(settings, standard_cells=True), ""]
 
@@ -53,8 +55,12 @@ def circuit(settings, tail_schedules, band, control_points, kicks, threshold=THR
                   f"rtail{bit} tail{bit}_source tail{bit}_in 50",
                   f"xtailinv{bit} tailb{bit} tail{bit}_in vdd 0 sg13g2_inv_1",
                   f"xtaildrive{bit} tail{bit} tailb{bit} vdd 0 sg13g2_inv_4"]
-    for bit in range(3):
-        lines += [digital_source(f"band{bit}", vdd, [(0.0, 1 - ((band >> bit) & 1))]),
+    if band_schedules is None:
+        band_schedules = [[(0.0, (band >> bit) & 1)] for bit in range(3)]
+    for bit, schedule in enumerate(band_schedules):
+        # Drive each bit's source inverted, since the kit inverter turns it back
+        inverted = [(time, 1 - level) for time, level in schedule]
+        lines += [digital_source(f"band{bit}", vdd, inverted),
                   f"rband{bit} band{bit}_source bandb{bit} 50",
                   f"xbanddrive{bit} band{bit} bandb{bit} vdd 0 sg13g2_inv_2"]
 
@@ -78,18 +84,21 @@ def circuit(settings, tail_schedules, band, control_points, kicks, threshold=THR
     return "\n".join(lines)
 
 
-def transient(name, body, stop, vectors=()):
-    """Run a transient with a 2 ps step and return the tank's difference, the control and any vectors."""
+def transient(name, body, stop, vectors=(), step=2e-12, reltol=None):
+    """Run a transient with a 2 ps step and return the tank's difference, the control and any vectors.
+
+    step sets the maximum time step; reltol, where given, overrides the configuration's."""
     saved = {"differential": "v(tankp) - v(tankn)", "control": "v(vctrl)", "tail": "v(xcore.tail)", **dict(vectors)}
     nodes = sorted({node for expression in saved.values() for node in _nodes(expression)})
     deck = "\n".join([
         f"* klovco {name}",
         body,
+        *([f".option reltol={reltol:g}"] if reltol is not None else []),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(nodes),
-        f"tran 2p {stop:.6g} 0 2p",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         *(f"let {key} = {expression}" for key, expression in saved.items()),
         f"wrdata {name}.txt " + " ".join(saved),
         ".endc",
