@@ -17,7 +17,82 @@ _ANGLE = 2 * math.pi * (np.arange(ANGLES) + 0.5) / ANGLES
 
 
 class FitError(Exception):
-    """The fit did not converge or has too few points."""
+    """The fit did not converge, has too few points or leaves a parameter's physical range."""
+
+
+# Physical range of each parameter, SI units
+BOUNDS = {
+    "line_impedance": (20.0, 100.0),
+    "line_delay": (1e-12, 30e-12),
+    "fixed_capacitance": (50e-15, 400e-15),
+    "band0_capacitance": (0.5e-15, 100e-15),
+    "band1_capacitance": (0.5e-15, 100e-15),
+    "band2_capacitance": (0.5e-15, 100e-15),
+    "varactor_span": (5e-15, 150e-15),
+    "varactor_middle": (-0.5, 1.5),
+    "varactor_width": (0.02, 1.0),
+    # 10 fF a milliampere of tail current, 25 fF at full scale, each way
+    "current_capacitance": (-1e-11, 1e-11),
+    "unit_current": (10e-6, 300e-6),
+    "tank_resistance": (100.0, 20e3),
+    "pair_knee": (0.05, 20.0),
+    "pair_cubic": (1e-5, 1.0),
+    # Differential peak swing: the core's nodes swing within about twice the supply each way
+    "swing_limit": (0.2, 4.0),
+    "fitted_supply": (1.0, 1.4),
+    "temperature": (-40.0, 125.0),
+    "detector_threshold_swing": (0.1, 1.5),
+    "detector_threshold_slope": (0.5, 10.0),
+}
+
+# Scale of each parameter for the drift between two fits, where its own value is no scale
+# A parameter that can be near zero takes its bound; the varactor's middle takes the control's range
+DRIFT_SCALES = {"current_capacitance": BOUNDS["current_capacitance"][1], "varactor_middle": 0.8}
+
+
+def check_bounds(p):
+    """Raise FitError if any parameter in p lies outside its physical range."""
+    outside = [f"{name} {p[name]:.6g} outside {low:.6g} to {high:.6g}"
+               for name, (low, high) in BOUNDS.items()
+               if name in p and not (math.isfinite(p[name]) and low <= p[name] <= high)]
+    if outside:
+        raise FitError("; ".join(outside))
+
+
+def bounded(name, x):
+    """The parameter's value for an unbounded solver variable x, inside its range."""
+    low, high = BOUNDS[name]
+    return low + (high - low) / (1 + math.exp(-x)) if x > -700 else low
+
+
+def unbounded(name, value):
+    """The solver variable for a value, which must lie strictly inside its range."""
+    low, high = BOUNDS[name]
+    share = (value - low) / (high - low)
+    if not 0 < share < 1:
+        raise FitError(f"{name} starts at {value:.6g}, outside {low:.6g} to {high:.6g}")
+    return math.log(share / (1 - share))
+
+
+def drift(committed, fresh):
+    """Largest difference between two parameter sets in percent, each over its own scale.
+
+    Returns (percent, name). Each parameter is taken relative to its fresh value, except those in
+    DRIFT_SCALES, which can lie near zero."""
+    missing = [name for name in fresh if name not in committed]
+    if missing:
+        raise FitError(f"the committed parameters lack {', '.join(missing)}")
+    largest, worst = 0.0, None
+    for name, value in fresh.items():
+        scale = DRIFT_SCALES.get(name, abs(value))
+        if scale == 0:
+            raise FitError(f"{name} is zero and has no scale")
+        difference = abs(committed[name] - value) / scale * 100
+        if not math.isfinite(difference):
+            raise FitError(f"{name}: the committed value {committed[name]!r} is not finite")
+        if worst is None or difference > largest:
+            largest, worst = difference, name
+    return largest, worst
 
 
 def varactor(p, across):
@@ -125,11 +200,12 @@ def fit_swing(p, codes, swings, supply, conductance_code, conductance):
     current = p["unit_current"] * conductance_code
 
     def model(x):
-        knee = math.exp(x[0])
+        knee = bounded("pair_knee", x[0])
         loss = conductance + current / knee
         if loss <= 0:
             return None
-        return dict(p, pair_knee=knee, tank_resistance=1 / loss, pair_cubic=math.exp(x[1]), swing_limit=math.exp(x[2]))
+        return dict(p, pair_knee=knee, tank_resistance=1 / loss, pair_cubic=bounded("pair_cubic", x[1]),
+                    swing_limit=bounded("swing_limit", x[2]))
 
     def residuals(x):
         trial = model(x)
@@ -148,19 +224,25 @@ def fit_swing(p, codes, swings, supply, conductance_code, conductance):
     if slope <= 0 or not 0 < start_current < current:
         raise FitError(f"the swing's square does not rise from a start below code {conductance_code}")
     knee = (current - start_current) / -conductance
-    start = [math.log(knee), math.log(4 / (3 * slope * knee)), math.log(1.5 * swings.max())]
+    start = [unbounded("pair_knee", _inside("pair_knee", knee)),
+             unbounded("pair_cubic", _inside("pair_cubic", 4 / (3 * slope * knee))),
+             unbounded("swing_limit", _inside("swing_limit", 1.5 * swings.max()))]
     fitted = model(least_squares(residuals, start))
     if fitted is None:
         raise FitError("the fit left the tank with no loss")
+    check_bounds(fitted)
     return fitted
+
+
+def _inside(name, value):
+    """A start value moved inside its parameter's range, a thousandth of the range from its ends."""
+    low, high = BOUNDS[name]
+    margin = (high - low) * 1e-3
+    return min(max(value, low + margin), high - margin)
 
 
 FREQUENCY_FITTED = ["fixed_capacitance", "band0_capacitance", "band1_capacitance", "band2_capacitance",
                     "varactor_span", "varactor_middle", "varactor_width", "current_capacitance"]
-# Scale each parameter near 1 for the solver
-_SCALES = {"fixed_capacitance": 1e-13, "band0_capacitance": 1e-14, "band1_capacitance": 1e-14,
-           "band2_capacitance": 1e-14, "varactor_span": 1e-14, "varactor_middle": 1.0,
-           "varactor_width": 0.1, "current_capacitance": 1e-11}
 
 
 def fit_frequency(p, control, band, code, swing, frequency):
@@ -169,18 +251,21 @@ def fit_frequency(p, control, band, code, swing, frequency):
     swing, frequency = np.asarray(swing, float), np.asarray(frequency, float)
 
     def model(x):
-        return dict(p, **{name: value * _SCALES[name] for name, value in zip(FREQUENCY_FITTED, x)})
+        return dict(p, **{name: bounded(name, value) for name, value in zip(FREQUENCY_FITTED, x)})
 
     def residuals(x):
         trial = model(x)
         return (resonance(trial, tank_capacitance(trial, control, band, code, swing)) / frequency - 1) / 1e-3
 
-    start = [p[name] / _SCALES[name] for name in FREQUENCY_FITTED]
-    return model(least_squares(residuals, start))
+    start = [unbounded(name, _inside(name, p[name])) for name in FREQUENCY_FITTED]
+    fitted = model(least_squares(residuals, start))
+    check_bounds(fitted)
+    return fitted
 
 
 def write_parameters(path, p, detector, header=()):
     """Write the model's file: comment lines, then "name value" lines."""
+    check_bounds(dict(p, **{f"detector_{name}": value for name, value in detector.items()}))
     with open(path, "w") as stream:
         for line in header:
             stream.write(f"# {line}\n")
@@ -190,7 +275,8 @@ def write_parameters(path, p, detector, header=()):
             stream.write(f"detector_{name} {value:.8g}\n")
 
 
-def read_parameters(path):
+def read_parameters(path, check=True):
+    """A parameter file's values by name; with check, each must lie in its physical range."""
     values = {}
     with open(path) as stream:
         for number, line in enumerate(stream, start=1):
@@ -203,4 +289,9 @@ def read_parameters(path):
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise FitError(f"{path}: no {', '.join(missing)}")
+    if check:
+        try:
+            check_bounds(values)
+        except FitError as error:
+            raise FitError(f"{path}: {error}") from None
     return values

@@ -148,3 +148,65 @@ def test_icarus_model_without_parameters_stops(tmp_path):
     result = subprocess.run(["vvp", "-n", image, f"+points={tmp_path / 'points.txt'}"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "point 0" not in result.stdout
+
+
+def test_swing_fit_keeps_an_unused_limit_in_range():
+    # Swing that never meets a limit drove swing_limit to 6.1e38 V before the fit was bounded
+    free = dict(PARAMETERS, swing_limit=1e30)
+    codes = np.array([14, 16, 18, 20, 22, 25, 31])
+    swings = model.steady_swing(free, codes, 1.2)
+    conductance = 1 / 200 - 31 * 82e-6 / 0.2
+    fitted = model.fit_swing(dict(PARAMETERS, swing_limit=1.5), codes, swings, 1.2, 31, conductance)
+    low, high = model.BOUNDS["swing_limit"]
+    assert low <= fitted["swing_limit"] <= high
+    assert np.max(np.abs(model.steady_swing(fitted, codes, 1.2) - swings)) < 0.01
+
+
+def test_frequency_fit_keeps_capacitance_positive():
+    # Band 1 above band 0 in frequency would need a negative bit 0; the fit stops at the range's floor
+    controls = np.tile(np.arange(0.2, 1.01, 0.1), 4)
+    bands = np.repeat([0, 1, 3, 7], 9)
+    codes = np.full(controls.shape, 20)
+    swings = np.full(controls.shape, 0.6)
+    wrong = dict(PARAMETERS, band0_capacitance=-3e-15)
+    frequencies = model.resonance(wrong, model.tank_capacitance(wrong, controls, bands, codes, swings))
+    fitted = model.fit_frequency(PARAMETERS, controls, bands, codes, swings, frequencies)
+    model.check_bounds(fitted)
+    assert fitted["band0_capacitance"] == pytest.approx(model.BOUNDS["band0_capacitance"][0], rel=1e-3)
+
+
+def test_parameter_file_out_of_range_fails():
+    # This case must fail: swing_limit 6.1e38 V lies far outside its range
+    with pytest.raises(model.FitError, match="swing_limit"):
+        model.read_parameters(os.path.join(ROOT, "tests", "cases", "model_parameters_unbounded_swing_limit.txt"))
+
+
+def test_out_of_range_parameters_are_not_written(tmp_path):
+    with pytest.raises(model.FitError, match="current_capacitance"):
+        model.write_parameters(tmp_path / "tt.txt", dict(PARAMETERS, current_capacitance=5e-11), {})
+
+
+def test_drift_of_a_repeat_is_nil(tmp_path):
+    path = tmp_path / "tt.txt"
+    model.write_parameters(path, PARAMETERS, {"threshold_swing": 0.58, "threshold_slope": 2.7})
+    fresh = model.read_parameters(path)
+    assert model.drift(fresh, dict(fresh))[0] == 0
+
+
+def test_drift_scales_current_capacitance_by_its_bound():
+    # Near zero, a change of 1e-13 F/A is 1 % of the bound, not several times its own value
+    committed = dict(PARAMETERS, current_capacitance=0.5e-13)
+    percent, name = model.drift(committed, dict(PARAMETERS, current_capacitance=1.5e-13))
+    assert name == "current_capacitance" and percent == pytest.approx(1.0)
+
+
+def test_drift_finds_a_stale_band_bit():
+    percent, name = model.drift(PARAMETERS, dict(PARAMETERS, band2_capacitance=36e-15))
+    assert name == "band2_capacitance" and percent == pytest.approx(50.0)
+
+
+def test_drift_of_an_unbounded_file_is_huge():
+    committed = model.read_parameters(
+        os.path.join(ROOT, "tests", "cases", "model_parameters_unbounded_swing_limit.txt"), check=False)
+    percent, name = model.drift(committed, dict(committed, swing_limit=1.5))
+    assert name == "swing_limit" and percent > 1e30
