@@ -2,7 +2,8 @@
 
 Builds the abstract comparator bench, the bench around the core's model and the
 reset test, runs the model bench once for each model/parameters/*.txt, two at a
-time, and prints the sums as failures, checks and reset_unknowns. Works in
+time, each in its corner's calibration band from model/bands.txt, and prints the sums as
+failures, checks and reset_unknowns. Works in
 $SIGNOFF_DIR when signoff runs it, else in build/logic. Exits non-zero on a
 compile error, a crash, a $fatal or a missing figure line.
 """
@@ -14,6 +15,9 @@ import re
 import subprocess
 import sys
 import threading
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from klovco import bands  # noqa: E402
 
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
@@ -101,7 +105,8 @@ def main():
 
     # Queue the model runs first, since they take longest
     jobs = [(corner, images["model"],
-             [f"+model_parameters={path}", f"+corner={corner}"] + (["+special_cases"] if corner == special else []),
+             [f"+model_parameters={path}", f"+corner={corner}", f"+band={bands.calibration_band(corner)}"]
+             + (["+special_cases"] if corner == special else []),
              ("failures", "checks"))
             for corner, path in zip(corners, files)]
     jobs.sort(key=lambda job: job[0] != special)
@@ -123,6 +128,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError) as error:
+    except (BenchError, bands.BandError, OSError) as error:
         print(f"logic: failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from klovco import model  # noqa: E402
+from klovco import bands, model  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -35,11 +35,6 @@ class RecordError(Exception):
 
 def progress(text):
     print(f"records: {text}", flush=True)
-
-
-def calibration_band(supply):
-    """The band calibration runs in: band 1 at ff_cold's 1.32 V, band 2 otherwise, as benches/model.py."""
-    return 1 if supply > 1.26 else 2
 
 
 def calibration_code(swings, threshold):
@@ -135,7 +130,7 @@ def summarise(corner, parameters, rows):
                      f"code moves it at most {moved / 1e6:.1f} MHz over the window's codes")
         if np.any(np.diff(frequency[band, code]) >= 0):
             notes.append(f"corner {corner} band {band}: frequency does not fall with vctrl everywhere at code {code}")
-    band = calibration_band(parameters["fitted_supply"])
+    band = bands.calibration_band(corner)
     lines.append(f"corner {corner}: calibration band {band} "
                  + ("covers" if band in covering else "does not cover") + f" {TARGET[0] / 1e9} to {TARGET[1] / 1e9} GHz")
     lines.append(f"corner {corner}: swing by code " + " ".join(f"{index}:{swings[index]:.3f}" for index in CODES))
@@ -170,7 +165,7 @@ def main():
         with ThreadPoolExecutor(WORKERS) as pool:
             records = list(pool.map(lambda corner: run_corner(
                 image, os.path.join(parameters_folder, f"{corner}.txt"), folder, corner), corners))
-    except (RecordError, model.FitError) as error:
+    except (RecordError, model.FitError, bands.BandError) as error:
         sys.exit(f"records: {error}")
 
     # Print and keep the summary

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 // Runs the calibration logic against the real-number model of one corner, given by
-// +model_parameters=FILE and named by +corner=NAME. +special_cases adds the stuck
+// +model_parameters=FILE and named by +corner=NAME, in the band given by +band=N, the
+// corner's calibration band. +special_cases adds the stuck
 // comparators, the unreachable threshold, enable falling and reset during a search.
 module klovco_logic_tb;
 
@@ -24,7 +25,7 @@ module klovco_logic_tb;
     // Tank held at rest below this swing, V
     localparam real REST_SWING = 0.01;
 
-    // Control voltage; the covering band follows the supply as in the calibration bench
+    // Control voltage
     localparam real VCTRL = 0.6;
 
     typedef enum {LATCH, STUCK_HIGH, STUCK_LOW} comparator_t;
@@ -37,7 +38,7 @@ module klovco_logic_tb;
     logic       done, fail;
     real        vctrl = VCTRL;
     real        vdd = 1.2;
-    logic [2:0] band = 3'd2;
+    logic [2:0] band;
     real        frequency, swing;
 
     comparator_t comparator = LATCH;
@@ -123,7 +124,6 @@ module klovco_logic_tb;
                 have_slope = 1'b1;
             end else if (name == "fitted_supply") begin
                 vdd = value;
-                band = value > 1.26 ? 3'd1 : 3'd2;
             end
         end
         $fclose(file);
@@ -230,15 +230,18 @@ module klovco_logic_tb;
 
     initial begin
         string path;
-        int    code, nominal_code, again_code;
+        int    code, nominal_code, again_code, band_number;
 
         $timeformat(-9, 1, " ns", 0);
         if (!$value$plusargs("model_parameters=%s", path))
             $fatal(1, "klovco_logic_tb: give the corner's parameters as +model_parameters=FILE");
         void'($value$plusargs("corner=%s", corner));
+        if (!$value$plusargs("band=%d", band_number) || band_number < 0 || band_number > 7)
+            $fatal(1, "klovco_logic_tb: give the corner's calibration band as +band=N, 0 to 7");
+        band = 3'(band_number);
         load_detector(path);
-        $display("%s: parameters %s, threshold %.3f V at nominal vthr, %.2f V of swing per V, supply %.2f V",
-                 corner, path, threshold_swing, threshold_slope, vdd);
+        $display("%s: parameters %s, band %0d, threshold %.3f V at nominal vthr, %.2f V of swing per V, supply %.2f V",
+                 corner, path, band, threshold_swing, threshold_slope, vdd);
 
         // Clear the logic before the first clock edge
         #1 rst_n = 1'b0;

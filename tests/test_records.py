@@ -33,8 +33,14 @@ def test_no_calibration_code_below_threshold():
     assert records.calibration_code([0.2] * 32, 0.5) is None
 
 
-def test_calibration_band_follows_supply():
-    assert [records.calibration_band(supply) for supply in (1.08, 1.2, 1.32)] == [2, 2, 1]
+def test_summary_takes_the_band_from_the_table():
+    # Every band covers here, so the summary names the table's band as covering
+    parameters = {"fitted_supply": 1.2, "detector_threshold_swing": 0.5}
+    rows = [(control, band, code, 1.2, 12.1e9 - 1e9 * (control - 0.6), 0.02 * code)
+            for band in records.BANDS for code in records.CODES for control in records.CONTROLS]
+    code, lines, notes = records.summarise("tt", parameters, rows)
+    assert code == 27
+    assert "corner tt: calibration band 4 covers 11.8 to 12.4 GHz" in lines
 
 
 def test_code_trace_drops_bit_skew():
