@@ -2,10 +2,10 @@
 
 Builds the abstract comparator bench, the bench around the core's model and the
 reset test, runs the model bench once for each model/parameters/*.txt, two at a
-time, each in its corner's calibration band from model/bands.txt, and prints the sums as
-failures, checks and reset_unknowns. Works in
-$SIGNOFF_DIR when signoff runs it, else in build/logic. Exits non-zero on a
-compile error, a crash, a $fatal or a missing figure line.
+time, each in its corner's calibration band from model/bands.txt, and prints the
+sums as failures, checks and reset_unknowns. Works in $SIGNOFF_DIR when signoff
+runs it, else in build/logic. Exits non-zero on a compile error, a crash, a
+$fatal or a missing figure line.
 """
 
 import concurrent.futures
