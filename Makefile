@@ -69,8 +69,9 @@ DATASHEET_DOC ?= doc
 CALIBRATION_WAVES := $(DATASHEET_CALIBRATION)/spec/calibration/tt_thr_offset_0.0/calibration.txt
 
 # Fit the model at every corner through signoff, and write its parameter files (committed)
+# Run one corner at a time, whose bench runs two simulations at once
 model-parameters:
-	MODEL_WORKERS=2 signoff sim signoff/klovco.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 4 --out $(MODEL_FITS)
+	signoff sim signoff/klovco.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 1 --out $(MODEL_FITS)
 	$(PYTHON) model/collect_parameters.py $(MODEL_FITS) $(MODEL_PARAMETERS)
 
 # Run the Icarus model over every band, code and vctrl at each corner, about 2 minutes on 2 cores
