@@ -39,13 +39,19 @@ BAND_SKIP = 0.7e-9
 END_HOLD = 1e-9
 # Let the detector's hold node come down from the code-31 start, with a time constant near 2.3 ns
 DWELL = 10e-9
-TOP_DWELL = 6e-9
+# Run code 31 alone at the tight time step: at ss_cold its full swing stopped the fast step's run
+# with "timestep too small"
+TOP_DWELL = 4e-9
 DYING = 0.05
 
 # Time step: "fast" runs a 4 ps maximum step at reltol 1e-3, "tight" the configuration's 2 ps at its
-# own reltol, which runs at tt showed to agree within 1 MHz and 0.1 % of swing after correction
+# own reltol. Corrected for trapezoidal integration, a steady run at tt in band 4 at code 16 gave the
+# same frequency at both within 1 MHz of a 0.5 ps run, and the same swing within 0.05 %
 SETTINGS = {"fast": {"step": 4e-12, "reltol": 1e-3}, "tight": {"step": 2e-12, "reltol": None}}
 ACCURACY = os.environ.get("MODEL_ACCURACY", "fast")
+
+# Pin the calibration code, to compare two time steps at the same codes
+PINNED_CODE = os.environ.get("MODEL_CALIBRATION_CODE")
 
 # Simulations at once; signoff counts a command bench as one core
 WORKERS = int(os.environ.get("MODEL_WORKERS", "1"))
@@ -140,7 +146,7 @@ def steady(arguments):
     """Frequency, swing and detector margin at one code after it settles from code 31."""
     settings, seed, band, code = arguments
     generator = random.Random(seed)
-    accuracy = SETTINGS[ACCURACY]
+    accuracy = SETTINGS["tight" if code == START_CODE else ACCURACY]
     stop = START_TIME + (TOP_DWELL if code == START_CODE else DWELL)
     kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
     body = circuit(settings, schedules([(0.0, START_CODE), (START_TIME, code)]), band,
@@ -269,6 +275,9 @@ def main():
     if not len(clearing):
         raise measure.MeasureError("no code's model swing clears the detector's threshold")
     calibration_code = min(int(clearing[0]) + 1, core_bench.CODES - 1)
+    if PINNED_CODE is not None:
+        ngspice.progress(f"calibration code {calibration_code} pinned to {PINNED_CODE} by MODEL_CALIBRATION_CODE")
+        calibration_code = int(PINNED_CODE)
     check_code = calibration_code - 1
     ngspice.progress(f"calibration code {calibration_code}; fit there, check at code {check_code}")
 
