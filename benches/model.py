@@ -45,8 +45,8 @@ TOP_DWELL = 4e-9
 DYING = 0.05
 
 # Time step: "fast" runs a 4 ps maximum step at reltol 1e-3, "tight" the configuration's 2 ps at its
-# own reltol. Corrected for trapezoidal integration, a steady run at tt in band 4 at code 16 gave the
-# same frequency at both within 1 MHz of a 0.5 ps run, and the same swing within 0.05 %
+# own reltol. Corrected for trapezoidal integration, the check ramps and the code-14 swing run at tt
+# gave the same frequency at both within 1.6 MHz, and the same swing within 0.4 %
 SETTINGS = {"fast": {"step": 4e-12, "reltol": 1e-3}, "tight": {"step": 2e-12, "reltol": None}}
 ACCURACY = os.environ.get("MODEL_ACCURACY", "fast")
 
