@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below is a failing case that the review showed, with its fix and
 the bench or run that covers it. A second reading of the plan added the cases
-S1 and S2, and a review of the first cut added A1 to A6. Serious findings come
-first. No limit was eased for any of them.
+S1 and S2, a review of the first cut added A1 to A6, and a review of the
+drawn core and the model added B1 to B9. Serious findings come first within
+each review. No limit was eased for any of them.
 
 Findings
 --------
@@ -199,3 +200,89 @@ Findings
      - Fixed. The figure counts to the later of done and the swing's last
        entry.
      - row calibration_time, and the post script's tests
+   * - B1
+     - The rows that the specification judges on the extracted core ran the
+       schematic, with the extraction's tank wiring added on top of the
+       schematic's own layout estimate. On the extraction the covering band
+       at tt is 4, not 2, and band 4 covers at ss_hot by a few MHz at most.
+     - serious
+     - Fixed. signoff/klovco.toml gives vco_core its layout key, the
+       estimated tank wiring is gone, and every bench of both configurations
+       simulates the extraction, the model bench's fit included. The row
+       that the extraction misses, tuning_low at ss_hot, stands in
+       signoff/pending under its own key with its figure.
+     - every row of the models configuration in the CI run that the README
+       names, whose results table gives each figure's view
+   * - B2
+     - The pending row for extracted benches started with 'tool:', though
+       signoff documents finger-by-finger simulation of RF transistors, and
+       its key let the configuration read SIGNOFF PASS.
+     - serious
+     - Fixed. The row is gone. The cost is met by bench design, with the
+       frequency corrected for trapezoidal integration so that a coarser
+       step keeps its accuracy, and with shorter and fewer runs of the core.
+     - signoff/pending, and the README's cost table and CI time
+   * - B3
+     - The logic bench runs on committed parameter files that CI never
+       remade, so a change to a cell, the band-bit fault included, left it
+       unchanged, and one file held swing_limit 6.1e38.
+     - serious
+     - Fixed. The model bench prints each corner's largest parameter
+       difference from the committed file under the project's row
+       parameter_drift, and make model-parameters rewrites the files. The
+       fit keeps every parameter inside a physical range, and a file with
+       a value outside it is refused.
+     - row parameter_drift at every corner, the band-bit fault, whose model
+       runs print the drift too, and tests/test_model.py
+   * - B4
+     - The DAC rows hold the tail at vdd - 0.45 V, a bias that the
+       oscillator gives only at tt. At the slow corners the units run near
+       triode and the headroom budget is printed nowhere.
+     - serious
+     - Open, for the core's redesign on its extraction. The calibration
+       bench prints the tail's least Vsd over the last 10 ns.
+     - not yet covered
+   * - B5
+     - The calibration, model and logic benches chose the band from the
+       supply, which does not tell the crossings apart and was wrong on the
+       extraction.
+     - minor
+     - Fixed. model/bands.txt gives each corner's calibration band, which
+       those benches and the noise and trip benches read by the corner's
+       name. The tuning bench prints the table's band and its margins, and
+       the README shows from the CI run that it is the covering band.
+     - tuning bench's calibration_band_margin_mhz at every corner,
+       tests/test_bands.py
+   * - B6
+     - Every bench feeds vctrl through 1 kohm with no capacitor, so about
+       50 mV of the tank's second harmonic rides on vctrl.
+     - minor
+     - Open, for the core's redesign on its extraction.
+     - not yet covered
+   * - B7
+     - The failure notes gave a multi-finger varactor less capacitance than
+       its fingers apart, and the core's netlist gave the short varactor
+       half a Q of 15 to 24.
+     - minor
+     - Fixed. Both now follow the varactor bench, which reads the 8-finger
+       half about 2 fF above its fingers apart and the short half at a Q of
+       8.9 to 11.2.
+     - varactor bench
+   * - B8
+     - The detector mismatch limit of 11 mV came from an ending at ss_hot
+       that a bench bug caused.
+     - minor
+     - Open, to be derived again from the redesigned core's calibrated
+       swing on the extraction.
+     - row detector_swing_mismatch
+   * - B9
+     - Each DAC bit switches its units' gates onto the mirror gate, so a
+       code step kicks every unit's bias. When the margin step turns bit 4
+       on, the oscillation stops for 10 to 20 ns after done, and a swing
+       after an ordinary step is still short when the comparator samples.
+     - serious
+     - Open, for the core's redesign. The calibration bench runs 280 ns
+       past enable so that the oscillator is back before its last 20 ns,
+       and the tuning and model benches change the code only downwards from
+       code 31.
+     - not yet covered

@@ -357,3 +357,63 @@ Datasheet plot looked for the wrong run folder
    make datasheet-plots ran the calibration bench with thr_offset=0, which
    signoff writes to the folder tt_thr_offset_0.0, not tt, so the target
    failed after a 12-minute run. The Makefile now names that folder.
+
+Benches on the drawn core's extraction
+--------------------------------------
+
+The failures below were met while every bench was moved onto the drawn
+core's extraction and sized for CI's time.
+
+Trapezoidal integration hid a short band
+   Trapezoidal integration turns a resonance by 2 atan(omega h / 2) a step
+   instead of omega h, so every transient read the tank's frequency low by
+   about (omega h)^2 / 12, 8 MHz at the 1.2 ps mean step of the earlier
+   benches. 14 ns steady runs of the extraction at tt read 11.9640 GHz at a
+   2 ps maximum step and 11.9699 GHz at 0.5 ps. Divided by the rule's phase
+   ratio over each run's own steps, every setting from 0.5 ps to 4 ps gives
+   11.9710 to 11.9717 GHz. The measures now correct every frequency this
+   way (tests/test_measure.py). With the bias gone, band 4 at ss_hot starts
+   at 11.808 GHz, 8 MHz above the range, and band 5 stops at 12.390 GHz at
+   its code for the +20 mV shift, so no band covers there. The core's
+   redesign for margin on its extraction is to close it, and tuning_low
+   stays open at ss_hot until then.
+
+A top-bit step stops the tank
+   Turning the tail DAC's bit 4 on kicks the mirror gate, and the tail node
+   fell from 0.68 to 0.42 V within 0.4 ns when the code stepped from 15 to
+   16 at vctrl 1.0 V in band 4 at tt. The swing fell to 1 mV and took about
+   8 ns to return. A tuning run that ramped up at one code and back down at
+   the next, and a model run that stepped from code 15 to 17 between its
+   ramps, both lost their oscillation there. The benches now change the
+   code only downwards from a start at code 31, and the DAC's switching is
+   left to the core's redesign.
+
+Coarse step stopped at code 31
+   At 4 ps and reltol 1e-3 the model bench's code-31 swing run at ss_cold
+   stopped with "timestep too small" on vdd at 5 ns. That run alone uses the
+   configuration's 2 ps and reltol 1e-4.
+
+Detector slower than the swing
+   After the code-31 start the detector's hold node decays with a time
+   constant of about 2.3 ns, so with 8 ns of dwell the model bench read the
+   threshold as 0.571 V against 0.587 V. Its swing runs now dwell 10 ns and
+   average the detector over the last nanosecond.
+
+Buffer read while the tank grew
+   Near the start code the tank at ss_cold still grew by about 1 mV a ns
+   12 ns after the code step, and the buffer read 349.6 mV. The buffer
+   bench now measures 18 ns after the step, where it reads 352.4 mV.
+
+Trip samples outran their limit
+   At 2 ps and reltol 1e-4 one trip sample at tt spent 761 CPU s on four of
+   its trials under load, and the bench's 15 minutes stopped it. At 4 ps and
+   reltol 1e-3 a sample takes 6.5 to 8.5 CPU minutes, and each trial's
+   detector margin moves by less than 0.5 mV.
+
+Tolerance saves less on the whole circuit
+   On the whole circuit a looser tolerance takes about three times as many
+   Newton iterations a time point, and the PSP devices' evaluation takes 65
+   to 75 % of the time. Over the first 80 ns at tt, 4 ps and reltol 1e-3 took
+   343 CPU s against 701 s at 2 ps and reltol 3e-4, half rather than the
+   third that the core alone gives, so a calibration run still costs about
+   25 CPU minutes.
