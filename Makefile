@@ -70,8 +70,10 @@ CALIBRATION_WAVES := $(DATASHEET_CALIBRATION)/spec/calibration/tt_thr_offset_0.0
 
 # Fit the model at every corner through signoff, and write its parameter files (committed)
 # Run one corner at a time, whose bench runs two simulations at once
+# Go on past a missed row, since parameter_drift misses until the files are rewritten;
+# collect_parameters.py refuses a corner whose bench left no whole parameter file
 model-parameters:
-	signoff sim signoff/klovco.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 1 --out $(MODEL_FITS)
+	-signoff sim signoff/klovco.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 1 --out $(MODEL_FITS)
 	$(PYTHON) model/collect_parameters.py $(MODEL_FITS) $(MODEL_PARAMETERS)
 
 # Run the Icarus model over every band, code and vctrl at each corner, about 2 minutes on 2 cores

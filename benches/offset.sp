@@ -14,24 +14,13 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.2
 iref iref 0 50u
 
-* core at rest, all tail units off
-* The lines short both tank nodes to vss at DC, and the core holds the iref
-* master that every mirror copies.
-xcore vdd 0 tankp tankn vctrl iref tail0 tail1 tail2 tail3 tail4 band0 band1 band2 vco_core
+* mirror master for iref, and the lines that short both tank nodes to vss at DC
+* A copy of the core's master stands in for the core, which sits at rest with every tail unit off
+* and carries no signal here. The drawn core's 86 non-quasi-static fingers made each sample cost
+* about 3 CPU minutes.
+xmaster iref iref vdd vdd sg13_lv_pmos w=6u l=0.25u
 xlinep tankp 0 tline
 xlinen tankn 0 tline
-vctrl_source vctrl_far 0 0.6
-rctrl vctrl_far vctrl 1k
-
-* core switch drive, every code low
-xtaildrive0 tail0 vdd vdd 0 sg13g2_inv_1
-xtaildrive1 tail1 vdd vdd 0 sg13g2_inv_1
-xtaildrive2 tail2 vdd vdd 0 sg13g2_inv_1
-xtaildrive3 tail3 vdd vdd 0 sg13g2_inv_1
-xtaildrive4 tail4 vdd vdd 0 sg13g2_inv_1
-xbanddrive0 band0 vdd vdd 0 sg13g2_inv_1
-xbanddrive1 band1 vdd vdd 0 sg13g2_inv_1
-xbanddrive2 band2 vdd vdd 0 sg13g2_inv_1
 
 * detector bias, 1 kohm sources
 vdet_source vdet_far 0 0.6

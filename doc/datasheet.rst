@@ -279,13 +279,18 @@ dA/dt = (gm - 1/R) A / 2C - 3/4 g3 A^3 / 2C, held above the tank's thermal
 noise. A code change therefore takes time to show, a code below the start
 lets the swing die away, and the tank starts again from noise.
 
-The model bench fits the model at each corner. It runs vctrl ramps of the
-core with its lines and loads in bands 0, 1, 2 and 4 at code 24, and seven
-runs at codes 14 to 31 in the calibration band, on the schematic with the
-drawn core's tank wiring as estimated loads. It then runs the fitted model
-in Icarus in bands 3 and 7 at codes 20 and 30, at control voltages between
-the fit's, and compares its frequency with the transistors' there. It also
-prints the detector's threshold as a swing, which the logic bench uses.
+The model bench fits the model at each corner on the drawn core's
+extraction, with its lines and loads. It finds the start code from the
+tank's small-signal conductance and runs the tail at five codes above it and
+at code 31 in the corner's calibration band. From the fitted swing and the
+detector's threshold it takes the code that calibration would end at, and
+ramps vctrl over 0.2 to 1.0 V in bands 0, 1, 3 and 7 at that code in one
+run. It then runs the fitted model in Icarus in bands 2 and 6 at the code
+below, at control voltages between the fit's, and compares its frequency
+with the transistors' there. Every frequency is corrected for the phase
+error of trapezoidal integration. The bench also prints the detector's
+threshold as a swing, which the logic bench uses, and how far the committed
+parameter file lies from its fresh fit.
 
 .. list-table:: The model bench's fits in the CI run, which ``model/parameters/`` holds
    :header-rows: 1

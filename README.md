@@ -164,6 +164,8 @@ calibration:
 
 It runs `signoff sim` on the calibration bench at tt with the nominal
 threshold and prints the swing, the code, the settling time and the power.
+The bench takes each corner's band from `model/bands.txt`, by the corner's
+name, as the model, noise, trip and logic benches do.
 
 To run what CI runs (the logic build, the core's drawing, `signoff run` on
 every configuration in `signoff/` and the tests of the measurement and model
@@ -189,10 +191,11 @@ To run one bench at one corner:
 
     signoff sim signoff/klovco.toml tuning --corner tt
 
-The tuning bench runs its searches one at a time, as `signoff run` expects of
-a command bench. When you run it alone, `TUNING_WORKERS=3` runs three at once.
-The varactor bench prints each varactor half's C and Q at 12 GHz against
-vctrl and judges no row.
+Every bench simulates Magic's extraction of the drawn core, with the other
+blocks as schematics. The tuning and model benches run two simulations at a
+time (`TUNING_WORKERS` and `MODEL_WORKERS` set how many). The varactor bench
+prints each varactor half's C and Q at 12 GHz against vctrl and judges no
+row.
 
 To take the calibration logic through the kit's stock OpenROAD flow and time
 the routed layout:
@@ -223,12 +226,14 @@ use them:
     make model-records      # every band, code and vctrl on the model
     make datasheet-plots    # the datasheet's plots, with a calibration run at tt
 
-`make model-parameters` runs the four corners at once, two simulations
-each, in about 10 minutes on 8 cores. The model bench runs two at a time
-under `signoff run` as well.
+`make model-parameters` runs the model bench at the four corners one after
+another, two simulations at a time, in about 30 minutes. The model bench's
+row parameter_drift fails while a committed file lies away from the fresh
+fit, so rerun this target after any change to a cell.
 
 Two targets run outside CI. `make survey` extracts the drawn core and
-compares its small-signal resonance with the schematic's in every band at tt.
+compares its small-signal resonance with the schematic's in every band at tt,
+so the spread between the two views stays on record.
 `make crossings` runs each block's shortest bench at the crossings that
 `crossings/` adds to the sign-off corners.
 
@@ -252,8 +257,8 @@ benches include it.
 The line is the one ideal element of the IP. It stands for a coplanar line
 outside the drawn core, and its ladder's cut-off lies above 300 GHz, so it
 follows a real line well past the third harmonic. Everything else is kit
-devices, with estimated wire loads on the nets between blocks and the drawn
-core's extracted tank wiring as estimated loads.
+devices. The drawn core is simulated as Magic extracts it, and the other
+blocks as schematics with estimated wire loads on the nets between them.
 
 ## Documents
 
