@@ -251,7 +251,9 @@ def main():
     # A run that dies away from code 31 is below the start code, and counts as no swing
     settled = [run for run in swing_runs if abs(run["drift"]) <= 0.02 * run["swing"]]
     settled += [dict(run, swing=0.0) for run in swing_runs if run["swing"] < DYING and run["drift"] < 0]
-    if len(settled) < 5:
+    # Fit the swing's three parameters on four settled runs at least, one more than they need;
+    # a slow bank that starts late leaves its lowest codes still growing after the dwell
+    if len(settled) < 4:
         raise measure.MeasureError(f"only {len(settled)} swing runs settled")
     ngspice.progress(f"swing fit on codes {', '.join(str(run['code']) for run in sorted(settled, key=lambda run: run['code']))}"
                      f", {len(swing_runs) - len(settled)} runs left out as unsettled")

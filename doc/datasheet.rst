@@ -121,14 +121,17 @@ include it.
 Results
 -------
 
-Every row below comes from the fresh-clone CI run of commit 9b198ef, which
-``signoff run`` judged on every configuration in ``signoff/``. The typical
-column is tt, and minimum and maximum span the corners that the row names:
-tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V,
--20 C), with the kit's worst-case passives at the slow corners and best-case
-passives at the fast one. The view says what was
-simulated. "Schematic" is the blocks' netlists with the drawn core's tank
-wiring as estimated loads.
+Every row below comes from the drawn core's extraction, with the other
+blocks as schematics. The rows of the whole circuit come from the
+fresh-clone CI run of commit d11891e that the README names, and the DAC rows
+and the comparator offset from ``signoff run`` and ``signoff sim`` of the
+present benches after it, as the README explains. The typical column is tt,
+and minimum and maximum span the corners that the row names: tt, ss_hot
+(1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with
+the kit's worst-case passives at the slow corners and best-case passives at
+the fast one. Every frequency is corrected for the phase error of
+trapezoidal integration. At ss_hot no band covers 11.8 to 12.4 GHz, which
+the core's redesign is to mend.
 
 .. list-table::
    :header-rows: 1
@@ -139,109 +142,115 @@ wiring as estimated loads.
      - Minimum
      - Typical
      - Maximum
-     - View
+     - Note
    * - Lowest frequency of the covering band, vctrl 0.2 to 1.0 V (tuning_low)
      - at most 11.8 GHz
-     - 11.719
-     - 11.719
+     - 11.728
      - 11.764
-     - schematic
+     - 11.808
+     - open at ss_hot
    * - Highest frequency of the covering band (tuning_high)
      - at least 12.4 GHz
-     - 12.421
-     - 12.421
-     - 12.491
-     - schematic
-   * - Mean tuning gain, bands 0, 7 and covering (kvco_mean)
+     - 12.429
+     - 12.461
+     - 12.543
+     -
+   * - Mean tuning gain, bands 0, 7, the calibration band and the survey's guess (kvco_mean)
      - 0.5 to 1.6 GHz/V
-     - 0.809
-     - 0.852 to 0.981
-     - 1.094
-     - schematic
+     - 0.850
+     - 0.897 to 0.996
+     - 1.121
+     -
    * - Largest tuning gain (kvco_peak)
      - at most 2.5 GHz/V
-     - 1.419
-     - 1.555 to 1.775
-     - 1.935
-     - schematic
+     - 1.509
+     - 1.652 to 1.834
+     - 1.921
+     -
    * - Swing after calibration, nominal threshold (typical_swing)
      - 0.4 to 0.8 V
      -
-     - 0.678
+     - 0.694
      -
-     - schematic, tt only
+     - tt only
    * - Swing after calibration, threshold moved 20 mV either way (calibrated_swing)
      - 0.4 to 0.8 V
-     - 0.592
-     - 0.632 to 0.721
-     - 0.721
-     - schematic
+     - 0.602
+     - 0.642 to 0.743
+     - 0.743
+     -
    * - Time from enable to a swing that stays in the window (calibration_time)
      - at most 400 ns
      - 215.3
-     - 215.3
-     - 224.7
-     - schematic
+     - 215.3 to 226.3
+     - 237.2
+     -
    * - Comparator offset at vthr, mean and 3 sigma of 30 samples (comparator_offset)
      - within 20 mV
-     - -14.8
+     - -11.8
      -
-     - +16.4
-     - schematic, tt only
+     - +15.2
+     - tt only, signoff sim after the CI run
    * - Supply power after calibration (power)
      - at most 17 mW
      -
-     - 9.99
+     - 9.54
      -
-     - schematic, tt only
+     - tt only
    * - Buffer output at 12.4 GHz into 50 fF a side (buffer_swing)
      - at least 300 mV
-     - 334.1
+     - 304.5
      -
-     - 391.1
-     - schematic, ss_hot and ss_cold
+     - 352.4
+     - ss_hot and ss_cold
    * - Model frequency error against the transistors (model_agreement)
      - at most 1 %
-     - 0.19
-     - 0.25
-     - 0.36
-     - model against schematic
+     - 0.365
+     - 0.440
+     - 0.462
+     - model against the extraction
    * - Phase noise at 1 MHz, Leeson estimate from .noise (phase_noise, stretch)
      - at most -100 dBc/Hz
      -
-     - -102.3
+     - -103.65
      -
-     - schematic, tt only
+     - tt only
+   * - Committed model parameters against a fresh fit (parameter_drift, own row)
+     - at most 0.1 %
+     - 0
+     - 0
+     - 0
+     - model
    * - Detector trip, sigma of 30 samples (detector_swing_mismatch, own row)
      - at most 11 mV
      - 1.93
      - 2.29
      -
-     - schematic, tt and ss_hot
+     - tt and ss_hot
    * - Trip code, 3 samples (trip_code_mismatch, own row)
      - 10 to 29
-     - 18
+     - 14
      -
-     - 19
-     - schematic, tt only
+     - 15
+     - tt only
    * - Largest band step (band_step, own row)
      - at most 230 MHz
      -
-     - 92.1
-     - 106.6
+     - 77.3
+     - 89.1
      - model, tt and ss_cold
    * - Tail DAC's major carry, 30 samples (dac_carry, own row)
      - 0.5 to 1.5 LSB
      - 0.94
      -
      - 1.16
-     - extracted core, tt only
+     - tt only
    * - Tail DAC's full scale (dac_full_scale, own row)
      - 2.5 to 3.1 mA
      - 2.611
      - 2.647
      - 2.660
-     - extracted core
+     -
 
 The calibration logic's rows are met too, and its section below gives them.
 The drawn core has no LU.b or wide-metal spacing violation.
@@ -292,7 +301,7 @@ error of trapezoidal integration. The bench also prints the detector's
 threshold as a swing, which the logic bench uses, and how far the committed
 parameter file lies from its fresh fit.
 
-.. list-table:: The model bench's fits in the CI run, which ``model/parameters/`` holds
+.. list-table:: The model bench's fits on the extraction in the CI run, which ``model/parameters/`` holds
    :header-rows: 1
 
    * - Figure
@@ -301,66 +310,71 @@ parameter file lies from its fresh fit.
      - ss_cold
      - ff_cold
    * - Largest error of the fit, %
-     - 0.08
-     - 0.10
-     - 0.16
-     - 0.10
+     - 0.14
+     - 0.14
+     - 0.24
+     - 0.14
    * - Largest swing error of the fit, mV
-     - 0.6
-     - 0.9
-     - 2.7
      - 7.2
+     - 0.4
+     - 3.4
+     - 13.6
    * - Fixed load per node, fF
-     - 172.2
-     - 173.5
-     - 173.4
-     - 171.2
+     - 164.6
+     - 163.0
+     - 162.1
+     - 165.8
    * - Band bits 0, 1, 2, fF
-     - 4.2, 8.8, 17.8
-     - 4.8, 9.9, 20.0
-     - 4.7, 9.9, 20.0
-     - 3.8, 7.6, 15.5
+     - 3.1, 6.8, 13.5
+     - 3.4, 7.6, 15.1
+     - 3.6, 7.7, 15.4
+     - 2.6, 5.8, 11.7
    * - Varactor span per node, fF
-     - 38.7
-     - 37.2
-     - 37.9
-     - 40.4
+     - 37.6
+     - 36.1
+     - 38.2
+     - 39.1
    * - Varactor curve's middle and width, V
-     - 0.473, 0.082
-     - 0.489, 0.117
-     - 0.536, 0.042
-     - 0.441, 0.066
+     - 0.465, 0.088
+     - 0.481, 0.111
+     - 0.531, 0.098
+     - 0.439, 0.074
    * - Tail current a code, uA
      - 81.9
      - 70.9
      - 70.2
      - 87.2
+   * - Start code
+     - 9
+     - 12
+     - 10
+     - 8
    * - Detector threshold as swing, V
-     - 0.586
-     - 0.618
-     - 0.552
-     - 0.579
+     - 0.584
+     - 0.613
+     - 0.551
+     - 0.576
    * - Swing per volt of vthr
-     - 2.75
+     - 2.68
      - 2.72
-     - 2.74
-     - 2.74
+     - 2.48
+     - 2.83
    * - Calibration code
-     - 19
-     - 23
-     - 19
+     - 15
      - 18
+     - 15
+     - 14
 
 The pair's knee, cubic term, the tank's resistance and the supply limit are
 fitted as well. They describe the swing's shape and start-up, not the
 devices, and the parameter files give them.
 
 ``make model-records`` runs the model over every band, code and control
-voltage at each corner. With the committed parameters it finds band 2
-covering 11.8 to 12.4 GHz at tt and ss_hot, bands 2 and 3 at ss_cold and
-bands 1 and 2 at ff_cold, each at its corner's calibration code. Over the
+voltage at each corner. With the committed parameters it finds bands 4 and
+5 covering 11.8 to 12.4 GHz at tt and ss_cold, bands 3 to 5 at ff_cold and
+band 5 alone at ss_hot, each at its corner's calibration code. Over the
 codes whose swing lies in the window, the code moves a band's frequency by
-up to 147 MHz.
+up to 130 MHz.
 
 Calibration logic
 -----------------
@@ -443,15 +457,15 @@ Plots
 
 ``make datasheet-plots`` draws these with ``doc/plots.py`` from the model's
 records at the committed parameters, the model bench's transistor points and
-one calibration run of the schematic at tt. The plots here take the
-transistor points and the calibration run at tt from the CI run.
+one calibration run at tt, all on the drawn core's extraction. The plots
+here take the transistor points from the ``make model-parameters`` run that
+wrote the committed files, and the calibration run at tt from the CI run.
 
 .. image:: tuning.png
 
 Frequency against vctrl in every band at tt, ss_hot and ff_cold, from the
 model at each corner's calibration code, with the transistors' points from
-the model bench. The fit's points are at code 24, whose larger swing
-flattens the curve against the lines.
+the model bench, taken at that code in bands 0, 1, 3 and 7.
 
 .. image:: swing.png
 
@@ -460,5 +474,7 @@ transistors' swing runs and each corner's calibration code.
 
 .. image:: calibration.png
 
-Calibration from enable at tt on the schematic. The search tries 16, 24,
-20, 18 and 19 and ends at code 20.
+Calibration from enable at tt on the extraction. The search tries 16, 8,
+12, 14 and 15 and ends at code 16. The margin step from 14 to 16 turns the
+DAC's top bit on, which stops the oscillation for about 10 ns after done
+before it settles at 0.694 V.

@@ -92,12 +92,13 @@ Findings
    * - R9
      - CI time closes only at 1 ms a time step.
      - minor
-     - Each bench has a time limit, the maximum step is 2 ps and each kick
-       lasts 20 ps. With rfmode=1, the model bench and its planted fault,
-       the fresh-clone CI run that the README names took 62 minutes on 8
-       cores, past the 30 minutes that the plan allows. The calibration,
-       tuning and model benches fill the cores, and the fault's model runs
-       follow them.
+     - Each bench has a time limit and each kick lasts 20 ps. Every bench
+       now runs the drawn core's extraction at a 4 ps maximum step and
+       reltol 1e-3, with its frequencies corrected for trapezoidal
+       integration, which a run of each bench showed accurate enough. The
+       fresh-clone CI run that the README names took 93 minutes and 670 CPU
+       minutes on 8 cores, past the plan's 75 minutes and 500 CPU minutes.
+       The calibration and tuning benches hold it there.
      - the timings in the README
    * - R10
      - The plan stated a tank Q of 8 against Rp omega C0 of 6.

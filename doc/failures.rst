@@ -417,3 +417,27 @@ Tolerance saves less on the whole circuit
    343 CPU s against 701 s at 2 ps and reltol 3e-4, half rather than the
    third that the core alone gives, so a calibration run still costs about
    25 CPU minutes.
+
+An idle core timed out the offset bench
+   The offset bench held the drawn core at rest as the source of the
+   mirror master and of the tank nodes' DC. On the extraction each of its
+   1.35 us samples took about 3 CPU minutes, and in the CI run of d11891e
+   the 30th sample passed its time limit on the loaded machine, so
+   comparator_offset gave no value. A copy of the core's mirror master now
+   stands in for the core, as in the detector bench, and the lines keep the
+   tank nodes at DC. A sample then takes about half a CPU minute, and
+   `signoff sim` at tt gave -11.8 and +15.2 mV against -12.0 and +13.6 mV
+   from the 29 samples with the core. Each sample draws other mismatch
+   values once the core's devices are gone, so only the statistics compare.
+
+Band-bit fault stopped the model bench
+   With band bit 2's capacitors doubled, the tank at ss_cold starts at code
+   14 instead of 10. The model bench's swing runs at codes 16 and 17 were
+   still growing after their dwell and its code-31 run too, which left four
+   settled runs, and the bench stopped at its floor of five ("only 4 swing
+   runs settled"). signoff counts a stopped bench as no catch, so the fault
+   failed in the CI run of d11891e although band_step read 439.5 MHz at tt.
+   The swing fit, whose three parameters need four points, now takes four.
+   No sign-off corner of the present circuit has fewer than five. The
+   patched core's model bench at ss_cold then read band_step 500.4 MHz and
+   parameter_drift 214 % (`signoff sim` on a patched copy).

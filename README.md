@@ -28,37 +28,46 @@ code, and so leaves every die with a differential peak swing inside 0.4 to
 
 ## Results
 
-Every device on the tank's path runs with rfmode=1, the kit's
-non-quasi-static model: pair, varactors, band switches, detector followers
-and the buffer's first pair. The benches of the whole circuit simulate the
-blocks' schematic netlists in `cells/`, with the tank wiring that the drawn
-core extracts (24 fF on each tank node) as estimated loads. The DAC rows run
-on the extracted core. No bench of the whole circuit runs the extraction,
-which signoff simulates finger by finger about five times slower (item
-extracted-benches in `signoff/pending`). The model bench fits the
-real-number model to the same schematic at each corner and compares the two.
+Every bench simulates the drawn core as Magic extracts it: capacitance only,
+each finger of an rfmode=1 device as its own non-quasi-static device, as
+signoff does for a drawn block. The line, peak detector, comparator, buffer
+and bias are schematics with estimated wire loads, and the logic runs in
+Icarus through d_cosim. Every device on the tank's path carries rfmode=1:
+pair, varactors, band switches and their pull-ups, detector followers and the
+buffer's first pair. Every frequency is corrected for the phase error of
+trapezoidal integration (see the simulation cost below).
 
-The figures below come from the fresh-clone `.ci/run` of commit 9b198ef,
-called the CI run here. It ended SIGNOFF PASS on the whole circuit and on
-the core, since every row and planted fault passed. Two parts stay open in
-`signoff/pending`, which signoff does not judge: band selection inside the
-calibration search is not built, and no bench of the whole circuit runs the
-extracted core.
+The figures below come from the fresh-clone `.ci/run` of commit d11891e,
+called the CI run here. It failed. One of the offset bench's 30 samples ran
+past its time limit, since that bench still held the whole drawn core at
+rest, and at ss_cold the band-bit fault's model bench stopped ("only 4 swing
+runs settled") instead of failing band_step, which counts as no catch. So
+`signoff run` ended SIGNOFF FAIL on the whole circuit, and make did not go
+on to `signoff/vco_core.toml`. Every other row gave its figure. The commits
+after it mend both. The offset bench stands a copy of the mirror master in
+for the idle core, and `signoff sim` of it at tt gave the offset figure
+below. The model bench fits the swing on four settled runs rather than five,
+which no sign-off corner of the present circuit needs. The core's
+configuration ran once with `signoff run` after the CI run. No whole
+fresh-clone CI run of the head has been made. Apart from tuning_low at
+ss_hot, which stands in `signoff/pending` under its own key, every row
+below was met. Band selection inside the calibration search is not built
+and stays open in `signoff/pending` too.
 
 | Row | Limit | Result | Corner of the worst | Status |
 |---|---|---|---|---|
-| tuning_low | at most 11.8 GHz | 11.719 to 11.764 GHz | ff_cold | met, schematic |
-| tuning_high | at least 12.4 GHz | 12.421 to 12.491 GHz | tt | met, schematic |
-| kvco_mean | 0.5 to 1.6 GHz/V | 0.809 to 1.094 GHz/V | ss_hot | met, schematic |
-| kvco_peak | at most 2.5 GHz/V | 1.419 to 1.935 GHz/V | ss_cold | met, schematic |
-| typical_swing | 0.4 to 0.8 V | 0.678 V, code 20 | tt | met, schematic |
-| calibrated_swing | 0.4 to 0.8 V | 0.592 to 0.721 V, 8 runs | tt at +20 mV | met, schematic |
-| calibration_time | at most 400 ns | 215.3 to 224.7 ns, 8 runs | ff_cold at -20 mV | met, schematic |
-| comparator_offset | within 20 mV | -14.8 to +16.4 mV, mean and 3 sigma of 30 samples | tt, the one corner run | met, schematic |
-| power | at most 17 mW | 9.99 mW | tt | met, schematic |
-| buffer_swing | at least 300 mV | 334.1 to 391.1 mV | ss_hot | met, schematic |
-| model_agreement | at most 1 % | 0.19 to 0.36 % | ss_cold | met, model against schematic |
-| phase_noise (stretch) | at most -100 dBc/Hz | -102.3 dBc/Hz, Leeson estimate from .noise | tt | met, schematic |
+| tuning_low | at most 11.8 GHz | 11.728 to 11.808 GHz | ss_hot | open at ss_hot, met elsewhere |
+| tuning_high | at least 12.4 GHz | 12.429 to 12.543 GHz | ff_cold | met |
+| kvco_mean | 0.5 to 1.6 GHz/V | 0.850 to 1.121 GHz/V | ss_hot | met |
+| kvco_peak | at most 2.5 GHz/V | 1.509 to 1.921 GHz/V | ss_cold | met |
+| typical_swing | 0.4 to 0.8 V | 0.694 V, code 16 | tt | met |
+| calibrated_swing | 0.4 to 0.8 V | 0.602 to 0.743 V, 8 runs | tt at +20 mV | met |
+| calibration_time | at most 400 ns | 215.3 to 237.2 ns, 8 runs | ss_hot at -20 mV | met |
+| comparator_offset | within 20 mV | -11.8 to +15.2 mV, mean and 3 sigma of 30 samples | tt, the one corner run | met, `signoff sim` after the CI run |
+| power | at most 17 mW | 9.54 mW | tt | met |
+| buffer_swing | at least 300 mV | 304.5 to 352.4 mV | ss_hot | met |
+| model_agreement | at most 1 % | 0.365 to 0.462 % | ss_hot | met, model against the extraction |
+| phase_noise (stretch) | at most -100 dBc/Hz | -103.65 dBc/Hz, Leeson estimate from .noise | tt | met |
 | logic_failures | none | 0 of 268 checks | | met, Icarus |
 | logic_checks | at least 1 | 268 | | met, Icarus |
 | reset_unknowns | none | 0 | | met, Icarus |
@@ -67,47 +76,62 @@ extracted core.
 | hold_slack | at least 0 ns | 0.30 ns slow, 0.10 ns fast | fast | met, routed logic |
 | latchup_ties | none | 0 | | met, drawn core |
 | wide_metal_spacing | none | 0 | | met, drawn core |
-| detector_swing_mismatch (own row) | sigma at most 11 mV | 1.93 to 2.29 mV, sigma of 30 samples at tt and ss_hot | tt | met, schematic |
-| trip_code_mismatch (own row) | 10 to 29 | 18 to 19, 3 samples | tt | met, schematic |
-| band_step (own row) | at most 230 MHz | 92.1 to 106.6 MHz at tt and ss_cold | ss_cold | met, model |
-| dac_carry (own row) | 0.5 to 1.5 LSB | 0.94 to 1.16 LSB, 30 samples | tt | met, extracted |
-| dac_full_scale (own row) | 2.5 to 3.1 mA | 2.611 to 2.660 mA | ss_cold | met, extracted |
+| parameter_drift (own row) | at most 0.1 % | 0 % at every corner | | met, model against the committed files |
+| detector_swing_mismatch (own row) | sigma at most 11 mV | 1.93 to 2.29 mV, sigma of 30 samples at tt and ss_hot | | met |
+| trip_code_mismatch (own row) | 10 to 29 | 14 to 15, 3 samples | tt | met |
+| band_step (own row) | at most 230 MHz | 77.3 to 89.1 MHz at tt and ss_cold | | met, model |
+| dac_carry (own row) | 0.5 to 1.5 LSB | 0.94 to 1.16 LSB, 30 samples | tt | met |
+| dac_full_scale (own row) | 2.5 to 3.1 mA | 2.611 to 2.660 mA | | met |
 
-The calibration bench runs each corner in its covering band, band 2 at tt,
-ss_hot and ss_cold and band 1 at ff_cold. The planted faults of the whole
-circuit were both caught in the CI run, a margin step added twice by the
-logic bench and a doubled band bit 2 capacitor by the band_step row.
+Every transistor figure is on the extracted core. The DAC rows come from
+`signoff run signoff/vco_core.toml` after the CI run, the others from the
+CI run's `signoff run signoff/klovco.toml`. In the CI run the margin step
+added twice was caught by logic_failures (38 failures). Band bit 2's
+capacitors doubled gave band_step 439.5 MHz and parameter_drift 59.6 % at
+tt, but the bench stopped at ss_cold, as said above. After the mend, the
+model bench on a patched copy at ss_cold read band_step 500.4 MHz and
+parameter_drift 214 % (`signoff sim`). The core's own faults, a DAC unit strapped to the wrong bit and a
+mirror master too wide, are judged by its configuration below.
 
-The tuning bench of the same run gives these design figures, for the
-covering band of each corner. The start code is the least code whose
-small-signal conductance is negative, and the band step is small-signal at
-0.6 V. The final codes and the tail's least Vsd over the last 10 ns come
-from the calibration bench at the -20 and +20 mV threshold shifts.
+### Bands on the extraction
 
-| Corner | Covering band | Start code | Trip code | Final codes | Largest band step | Least tail Vsd |
-|---|---|---|---|---|---|---|
-| tt | 2 | 13 | 18 | 19 / 21 | 88 MHz | 455 / 440 mV |
-| ss_hot | 2 | 16 | 21 | 22 / 24 | 99 MHz | 259 / 245 mV |
-| ss_cold | 2 | 13 | 17 | 18 / 20 | 99 MHz | 286 / 275 mV |
-| ff_cold | 1 | 11 | 16 | 17 / 19 | 77 MHz | 649 / 635 mV |
+Calibration runs in the band that `model/bands.txt` gives for the corner,
+band 4 at every corner. The tuning bench of the CI run judges band 0, band 7,
+that band and its small-signal survey's guess, at the final codes of both
+threshold shifts, and prints the band that covers with the most margin. It
+is band 4 at every corner, though at ss_hot band 4 misses the low end by
+8 MHz and band 5 misses the high end by 10 MHz at its code for the +20 mV
+shift, so no band covers there. The start code is the least code whose
+small-signal conductance is negative, the band step is small-signal at
+0.6 V, and the final codes, swings and the tail's least Vsd over the last
+10 ns come from the calibration bench at the -20 and +20 mV shifts.
 
-These figures come from the schematic with estimated loads. The drawn
-core's extraction runs 137 to 306 MHz higher at tt (`make survey`, run once
-on the present core with the earlier single-stage buffer on both sides), so
-the extracted core would cover in band 4 at tt.
+| Corner | Band 4 range | Low, high margin | Largest band step | Start code | Trip code | Final codes | Calibrated swing | Least tail Vsd |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.764 to 12.461 GHz | 36, 61 MHz | 83 MHz | 9 | 14 | 15 / 17 | 0.642 / 0.743 V | 507 / 490 mV |
+| ss_hot | 11.808 to 12.472 GHz | -8, 72 MHz | 94 MHz | 12 | 16 | 17 / 19 | 0.617 / 0.716 V | 313 / 298 mV |
+| ss_cold | 11.782 to 12.543 GHz | 18, 143 MHz | 94 MHz | 10 | 13 | 15 / 16 | 0.625 / 0.678 V | 327 / 322 mV |
+| ff_cold | 11.728 to 12.429 GHz | 72, 29 MHz | 72 MHz | 8 | 12 | 13 / 15 | 0.602 / 0.708 V | 700 / 685 mV |
 
-The model's fits in the CI run are those committed in `model/parameters/`.
-`make model-records` on them finds the calibration band covering 11.8 to
-12.4 GHz at every corner. The logic bench of the CI run ends each corner's
-search on the model within one code of the calibration bench's, at codes 17
-to 24.
+Where the calibration bench took longer than done's 215.3 ns, at tt at the
+nominal threshold and +20 mV, ss_hot at -20 mV and ss_cold at +20 mV, the
+margin step turned the DAC's top bit on, and the oscillation stopped for 10
+to 20 ns after done (review case B9).
+
+`make survey`, run once on the present core, puts the extraction's
+small-signal resonance 228 to 522 MHz below the schematic's at tt and code
+24, most in band 0. The schematic's devices carry the kit's own layout
+estimate (pre_layout=1) and no extracted wiring.
 
 ### Crossings
 
 `make crossings` runs each block's shortest bench at three more corners,
 once and outside CI, with `signoff sim` on the configurations in
 `crossings/`. The slow and cold crossing is the sign-off corner ss_cold.
-Every bench that ran met its rows there.
+The runs below were made before the benches moved onto the extraction, on
+the schematic with the extraction's tank wiring as estimated loads, and
+were not made again on the extraction. Every bench that ran met its rows
+there.
 
 | Crossing | Corner | Comparator offset, 10 samples | Tuning | Buffer |
 |---|---|---|---|---|
@@ -125,27 +149,95 @@ first buffer crossing at ff_wcs gave 291.65 mV, which led to that change.
 ### The drawn core
 
 The drawn core (`doc/vco_core_layout.png`, made by `make layout-plot`)
-measures 6,560 um2. In the CI run `signoff run signoff/vco_core.toml` found
-it DRC clean on the kit's deck (antenna and density rules are not run),
-matched by LVS, met its DAC rows on the extraction and caught both planted
-faults. The rules bench found no LU.b or wide-metal spacing violation on it.
+measures 6,560 um2. `signoff run signoff/vco_core.toml`, run after the CI
+run on the same core, ended SIGNOFF PASS. It found the core DRC clean on the
+kit's deck (antenna and density rules are not run), matched by LVS, met its
+DAC rows on the extraction and caught both planted faults. The DAC rows hold
+the tail 0.45 V below the supply, which the oscillator gives only at tt
+(review case B4). The CI run's rules bench found no LU.b or wide-metal
+spacing violation on the core.
+
+Dropping rfmode=1 from the six band-switch pull-ups, which the extraction
+gives it because they share the switches' gate nets, saved 4 % of a 14 ns
+run's CPU time at tt and moved its frequency by 8 MHz and its swing by 1.2 %,
+so they keep it.
 
 The varactor bench prints each varactor half's C and Q at 12 GHz for vctrl
 from 0.2 to 1.0 V. Run once with `signoff sim` at tt, the short half
 (26 um, 0.15 um) gives 29.0 to 47.2 fF with Q of 8.9 to 11.2, and the long
 half (18 um, 0.18 um) 22.0 to 42.3 fF with Q of 6.2 to 10.6.
 
+### Simulation cost
+
+Every figure above comes from the drawn core's extraction, whose 86 rfmode=1
+fingers signoff simulates one by one. The benches are sized for that cost
+from the measurements below, each at tt on the extraction, one ngspice run
+on one thread.
+
+Trapezoidal integration turns a resonance by 2 atan(omega h / 2) a step
+instead of omega h, so a transient reads the tank's frequency low by about
+(omega h)^2 / 12. `klovco/measure.py` divides each measured frequency by
+that phase ratio over the run's own steps. A 14 ns steady run of the core
+(band 4, code 16, vctrl 0.6 V) gives, corrected, the same frequency within
+0.7 MHz at every setting tried, and the same swing within 0.1 %. So every
+bench that measures frequency uses the cheapest setting that its own check
+run accepted.
+
+| Setting (maximum step, reltol) | Mean step | CPU s, 14 ns | Frequency as read | Corrected |
+|---|---|---|---|---|
+| 0.5 ps, 1e-4 | 0.50 ps | 334 | 11.9699 GHz | 11.9713 GHz |
+| 2 ps, 1e-4 (the benches before) | 1.16 ps | 237 | 11.9641 GHz | 11.9712 GHz |
+| 2 ps, 3e-4 | 1.63 ps | 210 | 11.9570 GHz | 11.9712 GHz |
+| 4 ps, 1e-3 (the benches now) | 3.40 ps | 67 | 11.9102 GHz | 11.9722 GHz |
+
+Each bench's check against the tighter setting:
+
+| Bench | Check run | Result |
+|---|---|---|
+| calibration | tt nominal and ss_cold +20 mV to 310 ns at 4 ps and 1e-3, against the same runs at 2 ps and 3e-4 | swing within 0.18 %, same code and settling time |
+| tuning | band 4 at tt against 2 ps, 1e-4, a 10 ns hold and a 40 ns ramp | band ends within 1 MHz, Kvco within 1.2 % |
+| model | the check ramps and the code-14 swing run at tt against 2 ps, 1e-4 | frequency within 1.6 MHz, swing within 0.4 % |
+| buffer | ss_hot against a 2 ps run | output swing within 0.15 % |
+| trip | one sample's trials at tt against 2 ps, 1e-4 | detector margin within 0.5 mV |
+
+The calibration run's length follows the design. Where the margin step turns
+on the DAC's top bit, the oscillation stops after done and swings fully
+again about 240 ns after enable (review case B9), so the run ends 280 ns
+after enable, whose last 20 ns give the same swing within 0.01 % as a run
+10 ns longer.
+
 ### CI time
 
-The CI run took 62 minutes on 8 cores and 445 CPU minutes, the user and
-system time of `.ci/run`, almost all of them in `signoff run` on the whole
-circuit. Its rows took 54 minutes and its planted faults 7 more, most of it
-the model bench on the faulty band bank at tt and ss_cold. The nine
-calibration runs, each 400 ns from enable, took 19 to 30 minutes, the tuning
-bench's serial searches 22 to 32 minutes a corner and the model bench 10 to
-16 CPU minutes a corner. The CPU minutes alone fill 8 cores for 56 minutes.
-The plan allows 30 minutes, so only fewer or shorter runs in the benches
-would come near it.
+The CI run took 93 minutes on 8 cores and 670 CPU minutes, the user and
+system time of `.ci/run`, before it stopped after `signoff run` on the whole
+circuit. The specification's rows took 86 minutes of it and the planted
+faults 7. The core's configuration, which did not run there, took
+under 2 minutes alone after it. The plan's budget is 75 minutes and 500
+CPU minutes with no simulation over 30 CPU minutes, and this CI misses all
+three.
+
+| Bench | Before, CPU minutes on the extraction | CI run, CPU minutes | What changed |
+|---|---|---|---|
+| calibration, 9 runs | about 210, to 310 ns at reltol 3e-4 (the bench itself ran to 410 ns, 44 a run) | 251, 22.8 to 31.3 a run | to 280 ns after enable, 4 ps, reltol 1e-3 |
+| tuning, 4 corners | about 300, 75 to 81 a corner | 178, 39 to 52 a corner | no retries, trims stepped from each band's start code, 24 ns ramps from a code-31 start, 4 ps, reltol 1e-3 |
+| model, 4 corners | 53 at tt, where it stopped | 67, 10 to 17 a corner | codes from the start code, four bands ramped in one run, 4 ps, reltol 1e-3 |
+| model, band-bit fault at 2 corners | about 80 | about 25 | as above |
+| buffer, 2 corners | 41 | 18 | band and control from the small-signal survey, 4 ps, reltol 1e-3 |
+| offset, 30 samples | | about 79 | since the CI run, the idle core is replaced by its mirror master, about half a CPU minute a sample |
+| trip, 3 samples | over 12 a sample, stopped by its limit | about 18 | 4 ps, reltol 1e-3 |
+| detector, 60 samples | | about 29 | none |
+| noise | stopped | about 10 | active devices found by their tail terminal, 4 ps, reltol 1e-3 |
+
+The CPU minutes are those that the benches print, or the wall time of each
+deck's one-thread runs, on a machine that ran eight or more simulations at
+once, where a run takes about 1.5 times its CPU time alone. The calibration
+and tuning benches hold CI's length. A calibration run cannot end before the
+oscillator is back from the top-bit kick after done (review case B9), and
+two of the nine passed 30 CPU minutes under that load. The tuning bench
+judges four bands at two codes each at two corners, since the survey's guess
+differs from the calibration band there. With the offset bench's change the
+same run would take about 590 CPU minutes, so CI stays near 95 minutes until
+the DAC's redesign lets the calibration run end sooner.
 
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
