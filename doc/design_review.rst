@@ -146,7 +146,7 @@ Findings
        bank shrank to give the capacitance back. The buffer became two
        stages, so that its smaller first pair still drives 300 mV into the
        load at the slow corners.
-     - every row on the redesigned schematic, in the runs that the README
+     - every row on the redesigned core's extraction, in the runs that the README
        names, and the varactor bench, which prints each varactor half's C
        and Q at 12 GHz against vctrl
    * - A2
@@ -154,11 +154,12 @@ Findings
        die calibrates in the band that covers it, so the other bands' Kvco and
        coverage are judged at a swing that no die in those bands has.
      - serious
-     - Fixed. The tuning bench trims band 0, band 7 and the likeliest
-       covering band at both threshold shifts, and judges each band's
-       coverage, Kvco and swing at its own final codes. The calibration
-       bench runs in the band that covers at its corner, band 2 at tt,
-       ss_hot and ss_cold and band 1 at ff_cold.
+     - Fixed. The tuning bench trims band 0, band 7, the calibration band
+       and the survey's likeliest covering band at both threshold shifts,
+       and judges each band's coverage, Kvco and swing at its own final
+       codes. The calibration bench runs in each corner's band from
+       model/bands.txt, band 4 at every corner on the extraction, which
+       covers except at ss_hot, where no band does (tuning_low open).
      - tuning bench at every corner, rows tuning_low, tuning_high, kvco_mean
        and kvco_peak, and row calibrated_swing
    * - A3
