@@ -47,7 +47,9 @@ def circuit(settings, tail_schedules, band, control_points, kicks, threshold=THR
               f"vthr_source vthr_source 0 {0.6 + threshold}",
               "rthr vthr_source vthr 1k",
               f"vcontrol vctrl_source 0 {pwl(control_points)}",
-              "rcontrol vctrl_source vctrl 1k", ""]
+              "* loop filter's output, its 1 pF shunt at the pin shorts the tank's second harmonic",
+              "rcontrol vctrl_source vctrl 500",
+              "xcontrolshunt vctrl 0 cap_cmim w=25.8u l=25.8u", ""]
 
     lines.append("* tail and band inputs, 50 ohm sources into kit inverters")
     for bit, schedule in enumerate(tail_schedules):
