@@ -33,6 +33,10 @@ Operating conditions
      - 50 uA, sunk by the IP
    * - Control vctrl
      - 0.2 to 1.0 V
+   * - Shunt capacitance at the vctrl pin
+     - at least 1 pF to vss
+   * - Source resistance into vctrl
+     - at most 500 ohm below 1 GHz
    * - Detector bias vdet
      - about 0.6 V
    * - Threshold vthr
@@ -54,7 +58,9 @@ Pins
      - single supply
    * - vctrl
      - analog in
-     - varactor control, frequency falls as it rises
+     - varactor control, frequency falls as it rises. The varactors put
+       the tank's second harmonic on this pin, so place the loop filter's
+       shunt capacitor at the pin (see the operating conditions).
    * - band0 to band2
      - digital in
      - band code, higher codes tune lower

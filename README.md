@@ -208,7 +208,10 @@ after enable, whose last 20 ns give the same swing within 0.01 % as a run
 
 ### CI time
 
-The CI run took 93 minutes on 8 cores and 670 CPU minutes, the user and
+The landing check of commit 1fbf014, a whole `.ci/run` in a fresh clone,
+passed in 88.5 minutes (5310 s) on 8 cores. Its output is not kept, so its
+CPU minutes and figures are not on record, and the table below comes from
+the CI run of d11891e. That run took 93 minutes on 8 cores and 670 CPU minutes, the user and
 system time of `.ci/run`, before it stopped after `signoff run` on the whole
 circuit. The specification's rows took 86 minutes of it and the planted
 faults 7. The core's configuration, which did not run there, took
@@ -235,9 +238,9 @@ and tuning benches hold CI's length. A calibration run cannot end before the
 oscillator is back from the top-bit kick after done (review case B9), and
 two of the nine passed 30 CPU minutes under that load. The tuning bench
 judges four bands at two codes each at two corners, since the survey's guess
-differs from the calibration band there. With the offset bench's change the
-same run would take about 590 CPU minutes, so CI stays near 95 minutes until
-the DAC's redesign lets the calibration run end sooner.
+differs from the calibration band there. CI stays near 90 minutes, over the plan's 75 but
+under the 100 that the cost table allows, until the DAC's redesign lets the
+calibration run end sooner.
 
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
