@@ -15,17 +15,22 @@ module klovco_cal (
     localparam logic [2:0] SETTLE_CYCLES  = 3'd2;
     localparam logic [2:0] STARTUP_CYCLES = 3'd3;
 
+    // Hold the final code as long as a trial's before done, so the swing has settled at done
+    localparam logic [2:0] FINAL_CYCLES = SETTLE_CYCLES;
+
     typedef enum logic [1:0] {
         IDLE   = 2'd0,
         SEARCH = 2'd1,
-        MARGIN = 2'd2
+        FINAL  = 2'd2
     } state_t;
 
     state_t     state, state_next;
     logic [4:0] trial_bit, trial_bit_next;
     logic [2:0] wait_count, wait_count_next;
     logic [4:0] tail_code_next;
+    logic [4:0] largest_failing;
     logic       done_next, fail_next;
+    logic       failed, failed_next;
     logic       en_meta, en_sync, en_last;
     logic       start;
 
@@ -53,8 +58,10 @@ module klovco_cal (
         trial_bit_next  = trial_bit;
         wait_count_next = wait_count;
         tail_code_next  = tail_code;
+        largest_failing = tail_code;
         done_next       = done;
         fail_next       = fail;
+        failed_next     = failed;
 
         case (state)
             IDLE: begin
@@ -65,6 +72,7 @@ module klovco_cal (
                     tail_code_next  = 5'b10000;
                     done_next       = 1'b0;
                     fail_next       = 1'b0;
+                    failed_next     = 1'b0;
                 end
             end
 
@@ -73,26 +81,32 @@ module klovco_cal (
                     wait_count_next = wait_count - 3'd1;
                 end else begin
                     // Drop the trial bit when its swing already clears
-                    if (cmp)
-                        tail_code_next = tail_code & ~trial_bit;
+                    largest_failing = cmp ? tail_code & ~trial_bit : tail_code;
 
-                    // Try the next bit, or finish after bit 0
+                    // Try the next bit, or after bit 0 set the final code and let it settle
                     if (trial_bit == 5'b00001) begin
-                        state_next = MARGIN;
+                        // Add two codes to the largest failing code, saturating at 31
+                        tail_code_next  = (largest_failing > 5'd29) ? 5'd31 : largest_failing + 5'd2;
+                        failed_next     = (largest_failing == 5'd31) || (largest_failing == 5'd0);
+                        wait_count_next = FINAL_CYCLES - 3'd1;
+                        state_next      = FINAL;
                     end else begin
                         trial_bit_next  = trial_bit >> 1;
                         wait_count_next = SETTLE_CYCLES;
-                        tail_code_next  = tail_code_next | (trial_bit >> 1);
+                        tail_code_next  = largest_failing | (trial_bit >> 1);
                     end
                 end
             end
 
-            MARGIN: begin
-                // Add two codes to the largest failing code, saturating at 31
-                tail_code_next = (tail_code > 5'd29) ? 5'd31 : tail_code + 5'd2;
-                fail_next      = (tail_code == 5'd31) || (tail_code == 5'd0);
-                done_next      = 1'b1;
-                state_next     = IDLE;
+            FINAL: begin
+                // Raise done and fail once the final code has settled
+                if (wait_count != 3'd0) begin
+                    wait_count_next = wait_count - 3'd1;
+                end else begin
+                    done_next  = 1'b1;
+                    fail_next  = failed;
+                    state_next = IDLE;
+                end
             end
 
             default: begin
@@ -110,6 +124,7 @@ module klovco_cal (
             tail_code  <= 5'd0;
             done       <= 1'b0;
             fail       <= 1'b0;
+            failed     <= 1'b0;
         end else begin
             state      <= state_next;
             trial_bit  <= trial_bit_next;
@@ -117,6 +132,7 @@ module klovco_cal (
             tail_code  <= tail_code_next;
             done       <= done_next;
             fail       <= fail_next;
+            failed     <= failed_next;
         end
     end
 

@@ -4,7 +4,7 @@
 module klovco_cal_tb;
 
     localparam real CLOCK_PERIOD = 10.0;
-    localparam int  DONE_EDGE    = 22;
+    localparam int  DONE_EDGE    = 23;
     localparam int  TIMEOUT      = 40;
 
     // Trip codes of stuck comparators
@@ -109,6 +109,8 @@ module klovco_cal_tb;
         check({what, ": code"}, tail_code === 5'(expected_code));
         check({what, ": fail"}, fail === expected_fail);
         check({what, ": timing"}, done_edge == DONE_EDGE);
+        check({what, ": code held two cycles before done"},
+              history[0] === tail_code && history[1] === tail_code);
         $display("%s: code %0d fail %b done at edge %0d", what, tail_code, fail, done_edge);
     endtask
 

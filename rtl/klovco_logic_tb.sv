@@ -8,7 +8,7 @@
 module klovco_logic_tb;
 
     localparam real CLOCK_PERIOD = 10.0;
-    localparam int  DONE_EDGE    = 22;
+    localparam int  DONE_EDGE    = 23;
     localparam int  TIMEOUT      = 40;
 
     // Calibration window of the specification
@@ -183,22 +183,26 @@ module klovco_logic_tb;
         end
     endtask
 
-    // Wait for the window's end after enable
-    task automatic wait_window();
-        if ($realtime < enable_time + WINDOW_TIME)
-            #(enable_time + WINDOW_TIME - $realtime);
+    // Wait for the window's end after enable, taking the least swing on the way
+    task automatic wait_window(output real least);
+        least = swing;
+        while ($realtime < enable_time + WINDOW_TIME) begin
+            #(1.0);
+            if (swing < least) least = swing;
+        end
     endtask
 
     task automatic expect_end(string what, int expected_code, logic expected_fail);
         check({what, ": done"}, done === 1'b1);
-        check({what, ": done at edge 22"}, done_edge == DONE_EDGE);
+        check({what, ": done at edge 23"}, done_edge == DONE_EDGE);
         check({what, ": code"}, tail_code === 5'(expected_code));
         check({what, ": fail"}, fail === expected_fail);
     endtask
 
     // Calibrate from rest and hold the window to the swing at its end
     task automatic window_case(string what, real shift, int en_high_cycles, output int code);
-        int trip;
+        int  trip;
+        real least;
 
         rest(what);
         comparator      = LATCH;
@@ -207,13 +211,14 @@ module klovco_logic_tb;
         calibrate(en_high_cycles);
         check({what, ": done"}, done === 1'b1);
         check({what, ": done within 400 ns"}, done_edge != 0 && done_time <= WINDOW_TIME);
-        check({what, ": done at edge 22"}, done_edge == DONE_EDGE);
+        check({what, ": done at edge 23"}, done_edge == DONE_EDGE);
         check({what, ": fail low"}, fail === 1'b0);
-        wait_window();
+        wait_window(least);
+        check({what, ": least swing after done in window"}, least >= SWING_LOW && least <= SWING_HIGH);
         check({what, ": swing in window at 400 ns"}, swing >= SWING_LOW && swing <= SWING_HIGH);
         code = tail_code;
-        $display("%s %s: threshold %.3f V, settled trip code %0d, code %0d, done at edge %0d (%.1f ns), fail %b, swing %.3f V at 400 ns",
-                 corner, what, threshold(), trip, tail_code, done_edge, done_time, fail, swing);
+        $display("%s %s: threshold %.3f V, settled trip code %0d, code %0d, done at edge %0d (%.1f ns), fail %b, least swing after done %.3f V, swing %.3f V at 400 ns",
+                 corner, what, threshold(), trip, tail_code, done_edge, done_time, fail, least, swing);
     endtask
 
     // Run to the end with a given comparator and threshold
