@@ -23,7 +23,7 @@ KICK_AMPLITUDE = 4e-6
 # run to 300 ns. Against 2 ps and reltol 3e-4 the swing moves by under 0.2 %, the code and
 # settling time not at all.
 # CALIBRATION_STOP_NS, CALIBRATION_STEP_PS and CALIBRATION_RELTOL override them to compare settings.
-STOP = float(os.environ.get("CALIBRATION_STOP_NS", "290")) * 1e-9
+STOP = float(os.environ.get("CALIBRATION_STOP_NS", "300")) * 1e-9
 STEP = float(os.environ.get("CALIBRATION_STEP_PS", "4")) * 1e-12
 RELTOL = float(os.environ.get("CALIBRATION_RELTOL", "1e-3"))
 

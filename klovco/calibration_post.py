@@ -37,6 +37,29 @@ def settled(table, vdd, times, amplitudes):
     return max(done_time(table, vdd), measure.settle_time(times, amplitudes, *WINDOW))
 
 
+def least_swing(time, values, start):
+    """Least swing from start to the end of the run, over windows of 1.25 of the run's median cycle.
+
+    Each window holds a whole cycle, so its half peak-to-peak is the swing there, and a window where
+    the oscillation has stopped reads near zero; a cycle-by-cycle measure would take a stopped spell
+    and the cycles either side of it as one long cycle."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise measure.MeasureError("time and values differ in shape")
+    edges = measure.rising_crossings(time, values)
+    if len(edges) < 3:
+        raise measure.MeasureError("fewer than three rising zero crossings: no oscillation")
+    window = 1.25 * float(np.median(np.diff(edges)))
+    if start + window > time[-1]:
+        raise measure.MeasureError(f"less than one window of {window * 1e12:.0f} ps after {start * 1e9:.1f} ns")
+    least = np.inf
+    for begin in np.arange(start, time[-1] - window, window):
+        chosen = (time >= begin) & (time <= begin + window)
+        part = values[chosen]
+        least = min(least, (part.max() - part.min()) / 2)
+    return float(least)
+
+
 def power(table, vdd, last=30e-9):
     """Mean supply power over the last 30 ns, weighted by time."""
     late = table["time"] >= table["time"][-1] - last
@@ -68,6 +91,11 @@ def figures(table, vdd):
              f"power_mw = {power(table, vdd) * 1e3:.4g}",
              f"done_level = {table['v(done)'][-1] / vdd:.3g}",
              f"fail_level = {table['v(fail)'][-1] / vdd:.3g}"]
+    # Take the least swing after done, which a step of the final code that stops the tank shows
+    try:
+        lines.append(f"least_swing_after_done_v = {least_swing(time, difference, done_time(table, vdd)):.5g}")
+    except measure.MeasureError as error:
+        lines.append(f"no least swing after done: {error}")
     # Count to the end of the search too, since trials move the swing until done
     try:
         lines.append(f"settle_ns = {(settled(table, vdd, times, amplitudes) - ENABLE_AT) * 1e9:.5g}")
