@@ -56,3 +56,76 @@ def test_settling_without_done_fails():
     columns["v(done)"] = np.zeros_like(columns["time"])
     with pytest.raises(measure.MeasureError):
         calibration_post.settled(columns, 1.2, np.linspace(20e-9, 450e-9, 50), np.full(50, 0.6))
+
+
+def tank(amplitude, stop=300e-9, frequency=12e9, points_per_cycle=64):
+    """A sine at frequency whose amplitude follows amplitude(time)."""
+    time = np.linspace(0, stop, int(stop * frequency * points_per_cycle) + 1)
+    return time, amplitude(time) * np.sin(2 * np.pi * frequency * time)
+
+
+def test_least_swing_of_a_steady_sine_is_its_amplitude():
+    time, values = tank(lambda time: np.full_like(time, 0.6))
+    assert calibration_post.least_swing(time, values, 235e-9) == pytest.approx(0.6, rel=0.005)
+
+
+def test_least_swing_finds_a_stop_after_done():
+    time, values = tank(lambda time: np.where((time > 250e-9) & (time < 260e-9), 0.0, 0.6))
+    assert calibration_post.least_swing(time, values, 235e-9) < 0.01
+
+
+def test_least_swing_skips_a_dip_before_done():
+    time, values = tank(lambda time: np.where((time > 200e-9) & (time < 210e-9), 0.1, 0.6))
+    assert calibration_post.least_swing(time, values, 235e-9) == pytest.approx(0.6, rel=0.005)
+
+
+def test_least_swing_takes_the_deeper_dip_in_either_order():
+    for first, second in ((0.35, 0.45), (0.45, 0.35)):
+        def amplitude(time):
+            return np.select([(time > 250e-9) & (time < 254e-9), (time > 270e-9) & (time < 274e-9)],
+                             [first, second], 0.6)
+        time, values = tank(amplitude)
+        assert calibration_post.least_swing(time, values, 235e-9) == pytest.approx(0.35, rel=0.01)
+
+
+def test_least_swing_without_oscillation_fails():
+    time = np.linspace(0, 300e-9, 30001)
+    with pytest.raises(measure.MeasureError):
+        calibration_post.least_swing(time, np.zeros_like(time), 235e-9)
+
+
+def test_least_swing_after_the_run_fails():
+    time, values = tank(lambda time: np.full_like(time, 0.6))
+    with pytest.raises(measure.MeasureError):
+        calibration_post.least_swing(time, values, 300e-9)
+
+
+def test_least_swing_of_unequal_vectors_fails():
+    time, values = tank(lambda time: np.full_like(time, 0.6))
+    with pytest.raises(measure.MeasureError):
+        calibration_post.least_swing(time, values[:-1], 235e-9)
+
+
+def whole_run(code=21, vdd=1.2):
+    columns = table(code, vdd, stop=300e-9)
+    time, values = tank(lambda time: np.where(time > 60e-9, 0.6, 0.0) + np.where(time > 240e-9, -0.1, 0.0),
+                        stop=300e-9)
+    columns = {name: np.interp(time, columns["time"], column) for name, column in columns.items()}
+    columns["v(done)"] = np.where(time > 230e-9, vdd, 0.0)
+    columns["v(fail)"] = np.zeros_like(time)
+    columns["v(xdut.tankp)"], columns["v(xdut.tankn)"] = values / 2, -values / 2
+    return columns
+
+
+def test_figures_print_the_least_swing_after_done():
+    lines = calibration_post.figures(whole_run(), 1.2)
+    least, = [line for line in lines if line.startswith("least_swing_after_done_v = ")]
+    assert float(least.split(" = ")[1]) == pytest.approx(0.5, rel=0.01)
+
+
+def test_figures_without_done_print_no_least_swing():
+    columns = whole_run()
+    columns["v(done)"] = np.zeros_like(columns["time"])
+    lines = calibration_post.figures(columns, 1.2)
+    assert not any(line.startswith("least_swing_after_done_v") for line in lines)
+    assert any(line.startswith("no least swing after done") for line in lines)
