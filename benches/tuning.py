@@ -36,6 +36,13 @@ START_CODE = CODES - 1
 WINDOW = 2e-9
 DWELL = 20e-9
 
+# Band search counts at code 31 and vctrl 0.6 V; one short run a band from rest holds them.
+# Hold 10 ns: in band 4 at tt the tank swings fully 4 ns from rest, but its frequency still climbs
+# as the tail settles, and the last 2 ns read 0.5 MHz below a 30 ns hold's (5 MHz at 6 ns).
+# TUNING_COUNT_HOLD_NS overrides it to compare.
+COUNT_CODE = CODES - 1
+COUNT_HOLD = float(os.environ.get("TUNING_COUNT_HOLD_NS", "10")) * 1e-9
+
 # Trip code less start code in the calibration band at tt on the extraction, to seed its trim
 TRIP_ABOVE_START = 5
 
@@ -69,6 +76,35 @@ def covering_guess(table):
     margins = {band: min(COVER_LOW - (table[band][CONTROL_HIGH] + PRIOR_OFFSETS["low"]),
                          table[band][CONTROL_LOW] + PRIOR_OFFSETS["high"] - COVER_HIGH) for band in range(BANDS)}
     return max(margins, key=margins.get)
+
+
+def frequency_at(control, frequencies, at, span=0.05):
+    """Frequency at one control voltage, from a straight line through the ramp's cycles within span of it."""
+    near = np.abs(control - at) <= span / 2
+    if near.sum() < 3:
+        raise measure.MeasureError(f"too few cycles near {at:g} V")
+    return float(np.polyfit(control[near] - at, frequencies[near], 1)[1])
+
+
+def count_run(settings, generator, band, setting):
+    """Frequency at the count code and 0.6 V, over the last 2 ns of a hold from rest.
+
+    Prints how far the frequency and the swing still move between the window's halves."""
+    name = f"count_band{band}_code{COUNT_CODE}"
+    kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
+    body = circuit(settings, core_bench.constant_code(COUNT_CODE), band,
+                   [(0.0, TRIM_CONTROL), (COUNT_HOLD, TRIM_CONTROL)], kicks)
+    data = transient(name, body, COUNT_HOLD, step=setting["step"], reltol=setting["reltol"])
+    time, differential = data["time"], data["differential"]
+    start = COUNT_HOLD - WINDOW
+    counted = measure.corrected_frequency(time, differential, start, COUNT_HOLD)
+    halves = [(start, start + WINDOW / 2), (start + WINDOW / 2, COUNT_HOLD)]
+    drift = [measure.corrected_frequency(time, differential, *half) for half in halves]
+    swings = [window_swing(time, differential, *half) for half in halves]
+    ngspice.progress(f"{name}: {counted / 1e9:.4f} GHz at {TRIM_CONTROL} V, swing {np.mean(swings):.3f} V "
+                     f"({(drift[1] - drift[0]) / 1e6:+.1f} MHz and {(swings[1] - swings[0]) * 1e3:+.1f} mV "
+                     f"over the last {WINDOW * 1e9:.0f} ns)")
+    return counted
 
 
 def tuning_run(arguments):
@@ -113,8 +149,10 @@ def tuning_run(arguments):
     # Take the extremes over the ramp too, smoothed over 25 cycles, in case the curve is not monotonic
     smooth = np.convolve(frequencies[inside], np.ones(25) / 25, mode="valid")
     figures = {"low": min(low, smooth.min()), "high": max(high, smooth.max()),
-               "kvco_mean": mean, "kvco_peak": peak, "swing": swing, "tail": tail}
+               "kvco_mean": mean, "kvco_peak": peak, "swing": swing, "tail": tail,
+               "middle": frequency_at(control_at, frequencies[inside], TRIM_CONTROL)}
     ngspice.progress(f"{name}: {figures['low'] / 1e9:.4f} to {figures['high'] / 1e9:.4f} GHz, "
+                     f"{figures['middle'] / 1e9:.4f} GHz at {TRIM_CONTROL} V, "
                      f"Kvco mean {mean / 1e9:.3f} peak {peak / 1e9:.3f} GHz/V, swing {swing:.3f} V "
                      f"({(later - earlier) * 1e3:+.1f} mV over the hold's last {WINDOW * 1e9:.0f} ns)")
     return code, figures
@@ -168,6 +206,7 @@ def judge_band(arguments):
     ramped = sorted(set(codes.values()))
     runs = dict(tuning_run((settings, generator.randrange(1 << 30), band, code))
                 for code in (ramped[:1] if setting is REFERENCE else ramped))
+    counted = count_run(settings, generator, band, setting)
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # Keep the worse of the two threshold shifts in every figure
@@ -182,6 +221,10 @@ def judge_band(arguments):
         "kvco_peak": max(run["kvco_peak"] for run in runs.values()),
         "swing": min(run["swing"] for run in runs.values()),
         "tail_vsd": settings["vdd"] - runs[max(runs)]["tail"],
+        "count": counted,
+        "middle": {key: runs[code]["middle"] for key, code in codes.items() if code in runs},
+        "position": {key: (runs[code]["middle"] - runs[code]["low"]) / (runs[code]["high"] - runs[code]["low"])
+                     for key, code in codes.items() if code in runs},
         "cpu": spent.ru_utime + spent.ru_stime - used.ru_utime - used.ru_stime,
     }
 
@@ -241,6 +284,13 @@ def main():
         for key, code in figures["final_codes"].items():
             print(f"band{band}_final_code_{key} = {code}")
         print(f"band{band}_swing_v = {figures['swing']:.4f}")
+        # Give band search the frequency at 0.6 V at the count code and the final codes, and where 0.6 V
+        # sits in the final code's range, as a fraction of the range above its low end
+        print(f"band{band}_count_code = {COUNT_CODE}")
+        print(f"band{band}_count_ghz = {figures['count'] / 1e9:.4f}")
+        for key in figures["middle"]:
+            print(f"band{band}_final_ghz_{key} = {figures['middle'][key] / 1e9:.4f}")
+            print(f"band{band}_final_fraction_{key} = {figures['position'][key]:.3f}")
         print(f"kvco_mean_ghz_per_v = {figures['kvco_mean'] / 1e9:.4f}")
         print(f"kvco_peak_ghz_per_v = {figures['kvco_peak'] / 1e9:.4f}")
     print(f"band_step_mhz = {max(steps) / 1e6:.1f}")
