@@ -38,17 +38,19 @@ def settled(table, vdd, times, amplitudes):
 
 
 def least_swing(time, values, start):
-    """Least swing from start to the end of the run, over windows of 1.25 of the run's median cycle.
+    """Least swing from start to the end of the run, over windows of 1.25 of the median cycle after start.
 
     Each window holds a whole cycle, so its half peak-to-peak is the swing there, and a window where
     the oscillation has stopped reads near zero; a cycle-by-cycle measure would take a stopped spell
-    and the cycles either side of it as one long cycle."""
+    and the cycles either side of it as one long cycle. Take the cycle after start alone, since the
+    tank at rest crosses zero on its noise far more often."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     if time.shape != values.shape or time.ndim != 1:
         raise measure.MeasureError("time and values differ in shape")
     edges = measure.rising_crossings(time, values)
+    edges = edges[edges >= start]
     if len(edges) < 3:
-        raise measure.MeasureError("fewer than three rising zero crossings: no oscillation")
+        raise measure.MeasureError(f"fewer than three rising zero crossings after {start * 1e9:.1f} ns: no oscillation")
     window = 1.25 * float(np.median(np.diff(edges)))
     if start + window > time[-1]:
         raise measure.MeasureError(f"less than one window of {window * 1e12:.0f} ps after {start * 1e9:.1f} ns")

@@ -69,6 +69,12 @@ def test_least_swing_of_a_steady_sine_is_its_amplitude():
     assert calibration_post.least_swing(time, values, 235e-9) == pytest.approx(0.6, rel=0.005)
 
 
+def test_least_swing_ignores_noise_at_rest_before_done():
+    time, values = tank(lambda time: np.where(time > 60e-9, 0.6, 0.0))
+    values = values + np.where(time < 60e-9, 1e-6 * np.cos(2 * np.pi * 200e9 * time), 0.0)
+    assert calibration_post.least_swing(time, values, 235e-9) == pytest.approx(0.6, rel=0.005)
+
+
 def test_least_swing_finds_a_stop_after_done():
     time, values = tank(lambda time: np.where((time > 250e-9) & (time < 260e-9), 0.0, 0.6))
     assert calibration_post.least_swing(time, values, 235e-9) < 0.01
