@@ -89,10 +89,11 @@ off. Release rst_n, then raise en. The logic synchronises en and starts the
 search at code 16, which it holds six cycles so the tank can start. Each
 later bit takes three cycles: the code changes, the tank and detector settle
 for two, and the comparator's answer is read. A bit whose code clears the
-threshold is dropped. The last cycle adds two to the largest code that
-failed, which leaves the final code one above the least code that clears.
-done rises at the 22nd rising clk edge after en, 215 ns after en in the
-calibration bench.
+threshold is dropped. With the last bit's answer the logic sets the final
+code, two above the largest code that failed, which is one above the least
+code that clears. It holds that code two cycles, as long as a trial settles
+before its strobe, and then raises done. done rises at the 23rd rising clk
+edge after en, 225 ns after en in the calibration bench.
 
 .. list-table::
    :header-rows: 1
@@ -103,10 +104,12 @@ calibration bench.
      - 1 and 2
    * - first trial, code 16, with start-up
      - 3 to 9
-   * - bits 3 to 0, three edges each
+   * - bits 3 to 0, three edges each, the final code set at the last
      - 10 to 21
-   * - margin code and done
+   * - final code settles
      - 22
+   * - done
+     - 23
 
 fail rises with done when code 31 does not clear the threshold, or when
 every trial clears down to code 1, so the final code is 31 or 2. Once done
@@ -379,7 +382,7 @@ up to 130 MHz.
 Calibration logic
 -----------------
 
-``rtl/klovco_cal.sv`` holds 20 registers, all cleared by rst_n.
+``rtl/klovco_cal.sv`` holds 21 registers, all cleared by rst_n.
 
 .. list-table::
    :header-rows: 1
@@ -392,16 +395,19 @@ Calibration logic
      - two stages, and the last value for the rising edge
    * - state
      - 2
-     - idle, search or margin
+     - idle, search or final
    * - trial_bit
      - 5
      - the bit under trial
    * - wait_count
      - 3
-     - cycles left for the tank and detector to settle
+     - cycles left for the tank and detector to settle, after a trial code or the final code
    * - tail_code
      - 5
      - the tail DAC's code
+   * - failed
+     - 1
+     - fail's value, held until done
    * - done, fail
      - 2
      - the result
@@ -412,7 +418,8 @@ the strobe that made it.
 
 The logic bench runs the logic in Icarus against the model at each corner's
 parameters, with the threshold at its nominal value and moved by 20 mV
-either way, and checks done, fail and the swing at 400 ns. At tt it also
+either way, and checks done, fail, the least swing from done to 400 ns and
+the swing at 400 ns. At tt it also
 runs a comparator stuck high and stuck low, a threshold above code 31's
 swing, en falling during a search and reset during a search. A bench with an
 abstract comparator runs every trip code from 1 to 31, and a reset test

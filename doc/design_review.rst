@@ -283,8 +283,9 @@ Findings
        on, the oscillation stops for 10 to 20 ns after done, and a swing
        after an ordinary step is still short when the comparator samples.
      - serious
-     - Open, for the core's redesign. The calibration bench runs 280 ns
-       past enable so that the oscillator is back before its last 20 ns,
-       and the tuning and model benches change the code only downwards from
-       code 31.
-     - not yet covered
+     - Open, for the core's redesign. done now rises two cycles after the
+       final code is set, and the calibration bench runs 290 ns past
+       enable and prints the least swing from done to its end. The tuning
+       and model benches change the code only downwards from code 31.
+     - rows typical_swing_after_done and swing_after_done; the DAC step
+       bench is to come

@@ -269,6 +269,16 @@ Equal times in a calibration waveform
    been joined from two runs. The reader now keeps the last of rows with
    equal times and still refuses a time that steps back.
 
+done before the final code had settled
+   The logic raised done with the margin code, so the tank's swing at done
+   was still that of the last trial code, and where the margin step turned
+   the DAC's top bit on the oscillation stopped for 10 to 20 ns after done
+   (review case B9). The logic now sets the final code with the last bit's
+   answer and raises done two cycles later, at 225 ns after en. The
+   calibration bench prints the least swing from done to the end of its
+   run, taken over windows of a little more than a cycle, since a
+   cycle-by-cycle measure reads a stopped spell as one long cycle.
+
 Late start in the second trial at ss_hot
    At ss_hot the tank does not start at code 16 in band 2, the search's
    first trial, and when the second trial steps to 24 it grows from rest and

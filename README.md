@@ -118,6 +118,13 @@ nominal threshold and +20 mV, ss_hot at -20 mV and ss_cold at +20 mV, the
 margin step turned the DAC's top bit on, and the oscillation stopped for 10
 to 20 ns after done (review case B9).
 
+Since then done rises two cycles after the final code is set, as a trial's
+strobe does, at 225 ns after en. In `signoff sim signoff/klovco.toml
+calibration --corner tt --at thr_offset=0` of commit f86610c the step from
+14 to 16 stopped the oscillation for 10 ns before done, done came at
+225.3 ns with the swing at 97 % of its final 0.687 V, and the least swing
+from done to the end of the run was 0.665 V.
+
 `make survey`, run once on the present core, puts the extraction's
 small-signal resonance 228 to 522 MHz below the schematic's at tt and code
 24, most in band 0. The schematic's devices carry the kit's own layout
