@@ -24,9 +24,9 @@ CONTROL_LOW, CONTROL_HIGH = 0.2, 1.0
 # Frequency range that a band must cover, from the specification
 COVER_LOW, COVER_HIGH = 11.8e9, 12.4e9
 
-# Large-signal band ends less the small-signal ones at code 24, in the calibration band at tt on the
-# extraction: the swing narrows the range
-PRIOR_OFFSETS = {"high": -49e6, "low": 68e6}
+# Large-signal band ends less the small-signal ones at code 24, in the covering bands at tt and ss_hot on
+# the extraction with three varactor lengths (115 to 139 MHz and 45 to 61 MHz): the swing narrows the range
+PRIOR_OFFSETS = {"high": -127e6, "low": 53e6}
 
 # Time step, tolerance and ramp timing. The reference setting is the bench before it was made cheaper;
 # TUNING_REFERENCE=1 judges the calibration band alone with it, to check the cheap setting against.
@@ -41,6 +41,8 @@ DWELL = 20e-9
 # as the tail settles, and the last 2 ns read 0.5 MHz below a 30 ns hold's (5 MHz at 6 ns).
 # TUNING_COUNT_HOLD_NS overrides it to compare.
 COUNT_CODE = CODES - 1
+# Start-up run at the trip code, twice a trial's dwell
+STARTUP_HOLD = 40e-9
 COUNT_HOLD = float(os.environ.get("TUNING_COUNT_HOLD_NS", "10")) * 1e-9
 
 # Trip code less start code in the calibration band at tt on the extraction, to seed its trim
@@ -105,6 +107,24 @@ def count_run(settings, generator, band, setting):
                      f"({(drift[1] - drift[0]) / 1e6:+.1f} MHz and {(swings[1] - swings[0]) * 1e3:+.1f} mV "
                      f"over the last {WINDOW * 1e9:.0f} ns)")
     return counted
+
+
+def startup_time(settings, generator, band, code, setting):
+    """Time from rest at one code until the swing stays within 5 % of its final value, and that value.
+
+    The run lasts twice a trial, so the final swing is the settled one rather than what the comparator
+    sees 20 ns after a code change."""
+    name = f"startup_band{band}_code{code}"
+    stop = STARTUP_HOLD
+    kicks = [(generator.uniform(0.1e-9, 0.5e-9), generator.uniform(2e-6, 5e-6))]
+    body = circuit(settings, core_bench.constant_code(code), band, [(0.0, TRIM_CONTROL), (stop, TRIM_CONTROL)], kicks)
+    data = transient(name, body, stop, step=setting["step"], reltol=setting["reltol"])
+    time, differential = data["time"], data["differential"]
+    final = measure.swing(time, differential, stop - WINDOW, stop)
+    middles, amplitudes = measure.cycle_amplitudes(time, differential)
+    settled = measure.settle_time(middles, amplitudes, 0.95 * final, 1.05 * final)
+    ngspice.progress(f"{name}: within 5 % of its final {final:.3f} V after {settled * 1e9:.1f} ns")
+    return settled, final
 
 
 def tuning_run(arguments):
@@ -308,6 +328,12 @@ def main():
         started[covering] = core_bench.start_code(settings, covering, TRIM_CONTROL)
     print(f"start_code = {started[covering]}")
     print(f"tail_vsd_v = {judged[covering]['tail_vsd']:.4f}")
+
+    # Time the start-up at the calibration band's trip code, against the trial's 20 ns before the strobe
+    trip = judged[calibration]["trip_code"]
+    startup, final = startup_time(settings, random.Random(settings["seed"] * 1000 + 99), calibration, trip, timing())
+    print(f"trip_startup_ns = {startup * 1e9:.1f}")
+    print(f"trip_final_swing_v = {final:.4f}")
 
     # Report the calibration band's own margin, which is negative where the table names a band that does not cover
     print(f"calibration_band = {calibration}")
