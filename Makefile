@@ -41,11 +41,15 @@ layout-plot: $(CORE_GDS)
 rules: $(CORE_GDS) | $(BUILD)
 	$(KLAYOUT_PYTHON) klovco/rules.py $(CORE_GDS) vco_core
 
-# Compare the bands' small-signal resonance on the schematic and on the extraction, at tt
+# Compare the bands' small-signal resonance on the schematic and on the extraction, at any corner
+# of the sign-off and crossings configurations (make survey SURVEY_CORNERS=ss_hot,ff_wcs SURVEY_VIEW=extracted)
+SURVEY_CORNERS ?= tt
+SURVEY_VIEW ?= both
 survey: $(CORE_GDS)
 	signoff extract signoff/vco_core.toml vco_core
 	mkdir -p $(BUILD)/survey
-	$(PYTHON) benches/survey.py | tee $(BUILD)/survey/survey.txt
+	$(PYTHON) benches/survey.py --corner $(SURVEY_CORNERS) --view $(SURVEY_VIEW) > $(BUILD)/survey/survey.txt
+	cat $(BUILD)/survey/survey.txt
 
 # Run each block's shortest bench at the crossings, outside CI (make -k keeps going past a miss)
 CROSSINGS := ff_hot,ss_bcs,ff_wcs

@@ -7,11 +7,13 @@
 vctrl vctrl 0 0.6
 vshort gate_short 0 dc 0 ac 1
 vlong gate_long 0 dc 0 ac 1
+vlongest gate_longest 0 dc 0 ac 1
 vfingers gate_fingers 0 dc 0 ac 1
 
-* the core's two varactor halves, one tank side
-xshort vctrl gate_short vctrl vctrl sg13_lv_pmos w=26u l=0.15u ng=10 rfmode=1
+* the core's three varactors, one tank side
+xshort vctrl gate_short vctrl vctrl sg13_lv_pmos w=10.4u l=0.15u ng=4 rfmode=1
 xlong vctrl gate_long vctrl vctrl sg13_lv_pmos w=18u l=0.18u ng=8 rfmode=1
+xlongest vctrl gate_longest vctrl vctrl sg13_lv_pmos w=10u l=0.25u ng=5 rfmode=1
 
 * the long half as the extraction gives it, eight one-finger devices
 xfinger1 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2.25u l=0.18u rfmode=1 pre_layout=0
@@ -32,10 +34,12 @@ foreach level 0.2 0.4 0.6 0.8 1.0
   let short_q = imag(-i(vshort)) / real(-i(vshort))
   let long_c_ff = imag(-i(vlong)) / omega * 1e15
   let long_q = imag(-i(vlong)) / real(-i(vlong))
+  let longest_c_ff = imag(-i(vlongest)) / omega * 1e15
+  let longest_q = imag(-i(vlongest)) / real(-i(vlongest))
   let fingers_c_ff = imag(-i(vfingers)) / omega * 1e15
   let fingers_q = imag(-i(vfingers)) / real(-i(vfingers))
   echo "vctrl_v = $level"
-  print short_c_ff short_q long_c_ff long_q fingers_c_ff fingers_q
+  print short_c_ff short_q long_c_ff long_q longest_c_ff longest_q fingers_c_ff fingers_q
   destroy
 end
 .endc

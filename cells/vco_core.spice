@@ -69,39 +69,47 @@ xpassp4 iref tailb4 gate4 vdd sg13_lv_pmos w=2u l=0.13u
 xoff4 gate4 tail4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * varactors, gates on the tank, source, drain and n-well on vctrl
-* 2.6 um fingers at 0.15 um, the best Q of the lengths and finger widths tried: 8.9 to 11.2 at 12 GHz
-* over vctrl 0.2 to 1.0 V in the varactor bench at tt
-* 26 um in 10 fingers: with the 0.18 um half, 40 fF of swing per node between 0.2 and 1.0 V
-xvarshortp vctrl tankp vctrl vctrl sg13_lv_pmos w=26u l=0.15u ng=10 rfmode=1
-xvarshortn vctrl tankn vctrl vctrl sg13_lv_pmos w=26u l=0.15u ng=10 rfmode=1
+* Three lengths: the longer the finger, the more swing per fF of minimum capacitance and the lower
+* its Q (one-finger devices at tt, 12 GHz: 1.4, 1.0 and 0.66 fF of minimum capacitance per fF of
+* swing, Q 19 to 43, 9 to 31 and 4 to 15 at 0.15, 0.18 and 0.25 um). The mix sets the range of a
+* band and, with the band bank, its centre: 941 to 1060 MHz small-signal at tt (make survey on the
+* extraction), against 780 to 870 MHz with 26 um at 0.15 um and 18 um at 0.18 um.
+* 10.4 um / 0.15 um in 4 fingers: cut from 26 um, since its minimum capacitance held the centre low
+xvarshortp vctrl tankp vctrl vctrl sg13_lv_pmos w=10.4u l=0.15u ng=4 rfmode=1
+xvarshortn vctrl tankn vctrl vctrl sg13_lv_pmos w=10.4u l=0.15u ng=4 rfmode=1
 * 18 um / 0.18 um in 8 fingers: its C-V transition sits about 50 mV higher in vctrl, which widens the curve
 xvarlongp vctrl tankp vctrl vctrl sg13_lv_pmos w=18u l=0.18u ng=8 rfmode=1
 xvarlongn vctrl tankn vctrl vctrl sg13_lv_pmos w=18u l=0.18u ng=8 rfmode=1
+* 10 um / 0.25 um in 5 fingers: most of the added swing, for the least minimum capacitance
+xvarlongestp vctrl tankp vctrl vctrl sg13_lv_pmos w=10u l=0.25u ng=5 rfmode=1
+xvarlongestn vctrl tankn vctrl vctrl sg13_lv_pmos w=10u l=0.25u ng=5 rfmode=1
 
 * band bank, tankp side
-* 2 um square, 6 fF: a smaller step than the first cut's 8 fF, since the corners now spread
-* the bands by less than 0.1 GHz and the off-state capacitance is fixed load
-* 4.5 um switch per 6 fF in 2 fingers: wider switches cost more off-state capacitance
-* than the Q they add
+* Bits of 3.5, 7.0 and 14.1 fF per node at tt, fitted to the small-signal survey of the extraction
+* (make survey); the first cut's 2, 4 and 8 um caps gave 1 : 2.24 : 4.35 once the switch node's wiring
+* and the switch's off capacitance were in, and a 99 MHz step from band 1 to 2 at tt.
+* 2 um by 2.2 um for bit 0 and 8.2 um for bit 2, against 4 um for bit 1: 1 : 2.00 : 4.03
+* 0.85 um switch fingers, 1.7 um per 2 um of cap: less off-state capacitance, which is fixed load
+* and held the bank's centre low, for a little less Q with the caps in
 * 0.15 um / 1 um pull-up: holds the off node at vdd, so the switch junction stays reverse biased
-xbandcapp0 tankp bandswp0 cap_cmim w=2u l=2u
-xbandswp0 bandswp0 band0 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 rfmode=1
+xbandcapp0 tankp bandswp0 cap_cmim w=2u l=2.2u
+xbandswp0 bandswp0 band0 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2 rfmode=1
 xbandupp0 bandswp0 band0 vdd vdd sg13_lv_pmos w=0.15u l=1u
 xbandcapp1 tankp bandswp1 cap_cmim w=2u l=4u
-xbandswp1 bandswp1 band1 vss vss sg13_lv_nmos w=9u l=0.13u ng=4 rfmode=1
+xbandswp1 bandswp1 band1 vss vss sg13_lv_nmos w=6.8u l=0.13u ng=4 rfmode=1
 xbandupp1 bandswp1 band1 vdd vdd sg13_lv_pmos w=0.15u l=1u
-xbandcapp2 tankp bandswp2 cap_cmim w=2u l=8u
-xbandswp2 bandswp2 band2 vss vss sg13_lv_nmos w=18u l=0.13u ng=8 rfmode=1
+xbandcapp2 tankp bandswp2 cap_cmim w=2u l=8.2u
+xbandswp2 bandswp2 band2 vss vss sg13_lv_nmos w=13.6u l=0.13u ng=8 rfmode=1
 xbandupp2 bandswp2 band2 vdd vdd sg13_lv_pmos w=0.15u l=1u
 
 * band bank, tankn side
-xbandcapn0 tankn bandswn0 cap_cmim w=2u l=2u
-xbandswn0 bandswn0 band0 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 rfmode=1
+xbandcapn0 tankn bandswn0 cap_cmim w=2u l=2.2u
+xbandswn0 bandswn0 band0 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2 rfmode=1
 xbandupn0 bandswn0 band0 vdd vdd sg13_lv_pmos w=0.15u l=1u
 xbandcapn1 tankn bandswn1 cap_cmim w=2u l=4u
-xbandswn1 bandswn1 band1 vss vss sg13_lv_nmos w=9u l=0.13u ng=4 rfmode=1
+xbandswn1 bandswn1 band1 vss vss sg13_lv_nmos w=6.8u l=0.13u ng=4 rfmode=1
 xbandupn1 bandswn1 band1 vdd vdd sg13_lv_pmos w=0.15u l=1u
-xbandcapn2 tankn bandswn2 cap_cmim w=2u l=8u
-xbandswn2 bandswn2 band2 vss vss sg13_lv_nmos w=18u l=0.13u ng=8 rfmode=1
+xbandcapn2 tankn bandswn2 cap_cmim w=2u l=8.2u
+xbandswn2 bandswn2 band2 vss vss sg13_lv_nmos w=13.6u l=0.13u ng=8 rfmode=1
 xbandupn2 bandswn2 band2 vdd vdd sg13_lv_pmos w=0.15u l=1u
 .ends vco_core

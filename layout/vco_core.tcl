@@ -17,15 +17,18 @@ array set size {
     switch_l    0.13
     pass_w      {1 1 1 2 2}
     off_w       1
-    varshort_w  26
+    varshort_w  10.4
     varshort_l  0.15
-    varshort_ng 10
+    varshort_ng 4
     varlong_w   18
     varlong_l   0.18
     varlong_ng  8
+    varlongest_w  10
+    varlongest_l  0.25
+    varlongest_ng 5
     bandcap_w   2
-    bandcap_l   {2 4 8}
-    bandsw_w    {4.5 9 18}
+    bandcap_l   {2.2 4 8.2}
+    bandsw_w    {3.4 6.8 13.6}
     bandsw_l    0.13
     bandsw_ng   {2 4 8}
     bandup_w    0.15
@@ -84,6 +87,7 @@ proc expect {name w l {ng 1}} {
 foreach side {p n} {
     expect xvarshort$side $size(varshort_w) $size(varshort_l) $size(varshort_ng)
     expect xvarlong$side $size(varlong_w) $size(varlong_l) $size(varlong_ng)
+    expect xvarlongest$side $size(varlongest_w) $size(varlongest_l) $size(varlongest_ng)
     foreach bit {0 1 2} {
         expect xbandcap$side$bit $size(bandcap_w) [lindex $size(bandcap_l) $bit]
         expect xbandsw$side$bit [lindex $size(bandsw_w) $bit] $size(bandsw_l) [lindex $size(bandsw_ng) $bit]
@@ -407,7 +411,7 @@ set shape(dac) [make sg13_lv_pmos w $size(unit_w) l $size(unit_l) nf $dac_nf con
 set pair_nf [expr {2 * $size(pair_ng) + 2 * $dummies}]
 set shape(pair) [make sg13_lv_pmos w [/ $size(pair_w) [double $size(pair_ng)]] l $size(pair_l) \
     nf $pair_nf guard 1 topc 1 botc 1 conn_gates 0 viagate 0 set_y_to_guard 0.6 diffcov 90 viasrc 0 viadrn 0]
-foreach var {short long} {
+foreach var {short long longest} {
     set shape(var$var) [make sg13_lv_pmos w [/ $size(var${var}_w) [double $size(var${var}_ng)]] \
         l $size(var${var}_l) nf $size(var${var}_ng) guard 1 topc 1 botc 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0 \
         set_y_to_guard $var_guard]
@@ -665,9 +669,9 @@ set y [+ [dict get $pair top] $well_space]
 
 # Varactor rows centred on the trunks, gate bars tapped where the trunk crosses them
 set var_half 0
-foreach var {short long} {set var_half [max $var_half [/ [width $shape(var$var)] 2.0]]}
+foreach var {short long longest} {set var_half [max $var_half [/ [width $shape(var$var)] 2.0]]}
 set vctrl_ys {}
-foreach var {short long} {
+foreach var {short long longest} {
     set var_y [+ $y [bottom_offset $shape(var$var)]]
     foreach sign {-1 1} suffix {p n} {
         set x [* $sign $trunk_x]
