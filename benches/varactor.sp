@@ -11,19 +11,19 @@ vlongest gate_longest 0 dc 0 ac 1
 vfingers gate_fingers 0 dc 0 ac 1
 
 * the core's three varactors, one tank side
-xshort vctrl gate_short vctrl vctrl sg13_lv_pmos w=10.4u l=0.15u ng=4 rfmode=1
-xlong vctrl gate_long vctrl vctrl sg13_lv_pmos w=18u l=0.18u ng=8 rfmode=1
-xlongest vctrl gate_longest vctrl vctrl sg13_lv_pmos w=10u l=0.25u ng=5 rfmode=1
+xshort vctrl gate_short vctrl vctrl sg13_lv_pmos w=7.8u l=0.15u ng=3 rfmode=1
+xlong vctrl gate_long vctrl vctrl sg13_lv_pmos w=13.5u l=0.18u ng=6 rfmode=1
+xlongest vctrl gate_longest vctrl vctrl sg13_lv_pmos w=16u l=0.25u ng=8 rfmode=1
 
-* the long half as the extraction gives it, eight one-finger devices
-xfinger1 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2.25u l=0.18u rfmode=1 pre_layout=0
-xfinger2 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2.25u l=0.18u rfmode=1 pre_layout=0
-xfinger3 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2.25u l=0.18u rfmode=1 pre_layout=0
-xfinger4 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2.25u l=0.18u rfmode=1 pre_layout=0
-xfinger5 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2.25u l=0.18u rfmode=1 pre_layout=0
-xfinger6 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2.25u l=0.18u rfmode=1 pre_layout=0
-xfinger7 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2.25u l=0.18u rfmode=1 pre_layout=0
-xfinger8 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2.25u l=0.18u rfmode=1 pre_layout=0
+* the longest varactor as the extraction gives it, eight one-finger devices
+xfinger1 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
+xfinger2 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
+xfinger3 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
+xfinger4 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
+xfinger5 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
+xfinger6 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
+xfinger7 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
+xfinger8 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
 
 .control
 let omega = 2 * pi * 12e9
