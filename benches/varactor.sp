@@ -11,7 +11,7 @@ vlongest gate_longest 0 dc 0 ac 1
 vfingers gate_fingers 0 dc 0 ac 1
 
 * the core's three varactors, one tank side
-xshort vctrl gate_short vctrl vctrl sg13_lv_pmos w=7.8u l=0.15u ng=3 rfmode=1
+xshort vctrl gate_short vctrl vctrl sg13_lv_pmos w=7.8u l=0.15u ng=4 rfmode=1
 xlong vctrl gate_long vctrl vctrl sg13_lv_pmos w=13.5u l=0.18u ng=6 rfmode=1
 xlongest vctrl gate_longest vctrl vctrl sg13_lv_pmos w=16u l=0.25u ng=8 rfmode=1
 

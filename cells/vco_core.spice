@@ -75,9 +75,10 @@ xoff4 gate4 tail4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * 0.25 um, for a band range of 1049 to 1183 MHz small-signal at tt and code 24 (make survey on the
 * extraction), against 778 to 870 MHz with 26 um at 0.15 um and 18 um at 0.18 um; the large swing
 * narrows it by 130 to 170 MHz.
-* 7.8 um / 0.15 um in 3 fingers: cut from 26 um, since its minimum capacitance held the centre low
-xvarshortp vctrl tankp vctrl vctrl sg13_lv_pmos w=7.8u l=0.15u ng=3 rfmode=1
-xvarshortn vctrl tankn vctrl vctrl sg13_lv_pmos w=7.8u l=0.15u ng=3 rfmode=1
+* 7.8 um / 0.15 um: cut from 26 um, since its minimum capacitance held the centre low
+* 4 fingers: with 3 its guard ring came within 0.03 um of the tank trunk's Metal1 tap (M1.b)
+xvarshortp vctrl tankp vctrl vctrl sg13_lv_pmos w=7.8u l=0.15u ng=4 rfmode=1
+xvarshortn vctrl tankn vctrl vctrl sg13_lv_pmos w=7.8u l=0.15u ng=4 rfmode=1
 * 13.5 um / 0.18 um in 6 fingers: its C-V transition sits about 50 mV higher in vctrl, which widens the curve
 xvarlongp vctrl tankp vctrl vctrl sg13_lv_pmos w=13.5u l=0.18u ng=6 rfmode=1
 xvarlongn vctrl tankn vctrl vctrl sg13_lv_pmos w=13.5u l=0.18u ng=6 rfmode=1

@@ -19,7 +19,7 @@ array set size {
     off_w       1
     varshort_w  7.8
     varshort_l  0.15
-    varshort_ng 3
+    varshort_ng 4
     varlong_w   13.5
     varlong_l   0.18
     varlong_ng  6
