@@ -11,11 +11,11 @@ vlongest gate_longest 0 dc 0 ac 1
 vfingers gate_fingers 0 dc 0 ac 1
 
 * the core's three varactors, one tank side
-xshort vctrl gate_short vctrl vctrl sg13_lv_pmos w=7.8u l=0.15u ng=4 rfmode=1
-xlong vctrl gate_long vctrl vctrl sg13_lv_pmos w=13.5u l=0.18u ng=6 rfmode=1
-xlongest vctrl gate_longest vctrl vctrl sg13_lv_pmos w=16u l=0.25u ng=8 rfmode=1
+xshort vctrl gate_short vctrl vctrl sg13_lv_pmos w=5.2u l=0.15u ng=4 rfmode=1
+xlong vctrl gate_long vctrl vctrl sg13_lv_pmos w=9u l=0.18u ng=4 rfmode=1
+xlongest vctrl gate_longest vctrl vctrl sg13_lv_pmos w=18u l=0.25u ng=9 rfmode=1
 
-* the longest varactor as the extraction gives it, eight one-finger devices
+* the longest varactor as the extraction gives it, nine one-finger devices
 xfinger1 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
 xfinger2 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
 xfinger3 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
@@ -24,6 +24,7 @@ xfinger5 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_l
 xfinger6 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
 xfinger7 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
 xfinger8 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
+xfinger9 vctrl gate_fingers vctrl vctrl sg13_lv_pmos w=2u l=0.25u rfmode=1 pre_layout=0
 
 .control
 let omega = 2 * pi * 12e9

@@ -71,21 +71,20 @@ xoff4 gate4 tail4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * varactors, gates on the tank, source, drain and n-well on vctrl
 * Three lengths: the longer the finger, the more swing per fF of minimum capacitance and the lower
 * its Q (one-finger devices at tt, 12 GHz: 1.4, 1.0 and 0.66 fF of minimum capacitance per fF of
-* swing, Q 19 to 43, 9 to 31 and 4 to 15 at 0.15, 0.18 and 0.25 um). Most of the swing is now at
-* 0.25 um, for a band range of 1049 to 1183 MHz small-signal at tt and code 24 (make survey on the
-* extraction), against 778 to 870 MHz with 26 um at 0.15 um and 18 um at 0.18 um; the large swing
-* narrows it by 130 to 170 MHz.
-* 7.8 um / 0.15 um: cut from 26 um, since its minimum capacitance held the centre low
+* swing, Q 19 to 43, 9 to 31 and 4 to 15 at 0.15, 0.18 and 0.25 um). Most of the swing is at
+* 0.25 um, for a band range of 1079 MHz small-signal in band 3 at tt and code 24 (make survey on the
+* extraction), against 827 MHz with 26 um at 0.15 um and 18 um at 0.18 um.
+* 5.2 um / 0.15 um: cut from 26 um, since its minimum capacitance held the centre low
 * 4 fingers: with 3 its guard ring came within 0.03 um of the tank trunk's Metal1 tap (M1.b)
-xvarshortp vctrl tankp vctrl vctrl sg13_lv_pmos w=7.8u l=0.15u ng=4 rfmode=1
-xvarshortn vctrl tankn vctrl vctrl sg13_lv_pmos w=7.8u l=0.15u ng=4 rfmode=1
-* 13.5 um / 0.18 um in 6 fingers: its C-V transition sits about 50 mV higher in vctrl, which widens the curve
-xvarlongp vctrl tankp vctrl vctrl sg13_lv_pmos w=13.5u l=0.18u ng=6 rfmode=1
-xvarlongn vctrl tankn vctrl vctrl sg13_lv_pmos w=13.5u l=0.18u ng=6 rfmode=1
-* 16 um / 0.25 um in 8 fingers: most of the swing for the least minimum capacitance; with 10 um and
-* 0.15 um at 10.4 um, band 4 at tt ranged only 821 MHz at its code for the +20 mV threshold
-xvarlongestp vctrl tankp vctrl vctrl sg13_lv_pmos w=16u l=0.25u ng=8 rfmode=1
-xvarlongestn vctrl tankn vctrl vctrl sg13_lv_pmos w=16u l=0.25u ng=8 rfmode=1
+xvarshortp vctrl tankp vctrl vctrl sg13_lv_pmos w=5.2u l=0.15u ng=4 rfmode=1
+xvarshortn vctrl tankn vctrl vctrl sg13_lv_pmos w=5.2u l=0.15u ng=4 rfmode=1
+* 9 um / 0.18 um in 4 fingers: its C-V transition sits about 50 mV higher in vctrl, which widens the curve
+xvarlongp vctrl tankp vctrl vctrl sg13_lv_pmos w=9u l=0.18u ng=4 rfmode=1
+xvarlongn vctrl tankn vctrl vctrl sg13_lv_pmos w=9u l=0.18u ng=4 rfmode=1
+* 18 um / 0.25 um in 9 fingers: most of the swing for the least minimum capacitance; with 10 um
+* and 10.4 um at 0.15 um, band 4 at tt ranged only 821 MHz at its code for the +20 mV threshold
+xvarlongestp vctrl tankp vctrl vctrl sg13_lv_pmos w=18u l=0.25u ng=9 rfmode=1
+xvarlongestn vctrl tankn vctrl vctrl sg13_lv_pmos w=18u l=0.25u ng=9 rfmode=1
 
 * band bank, tankp side
 * Bits of 3.5, 7.0 and 14.1 fF per node at tt, fitted to the small-signal survey of the extraction

@@ -17,15 +17,15 @@ array set size {
     switch_l    0.13
     pass_w      {1 1 1 2 2}
     off_w       1
-    varshort_w  7.8
+    varshort_w  5.2
     varshort_l  0.15
     varshort_ng 4
-    varlong_w   13.5
+    varlong_w   9
     varlong_l   0.18
-    varlong_ng  6
-    varlongest_w  16
+    varlong_ng  4
+    varlongest_w  18
     varlongest_l  0.25
-    varlongest_ng 8
+    varlongest_ng 9
     bandcap_w   2
     bandcap_l   {2.2 4 8.2}
     bandsw_w    {3.4 6.8 13.6}
