@@ -161,6 +161,59 @@ Operating point through source stepping
    with "failed". The check now keeps that fallback and still refuses a
    failed source stepping and a transient operating point.
 
+Band bank not binary once drawn
+   The first bank's 2, 4 and 8 um caps gave bits of 2.97, 6.66 and 12.94 fF
+   per node at tt, 1 : 2.24 : 4.35, in a fit to the small-signal survey of
+   the extraction (`make survey`, every band at code 24). The switch node's
+   wiring and the switch's off capacitance took most from the small bit 0,
+   and band 1 stepped 110 MHz to band 2 at ss_hot and 0.2 V. Caps of 2.3
+   and 8.7 um for bits 0 and 2 overshot to 1 : 1.86 : 4.04. Caps of 2.2 and
+   8.2 um, with switches of 1.7 um per 2 um of cap, give 1 : 2.00 : 4.02 at
+   every corner and crossing.
+
+Band range short of its budget
+   The 26 um / 0.15 um and 18 um / 0.18 um varactors swung 39 fF per node,
+   for 675 to 762 MHz of large-signal range. At 0.15 um a varactor carries
+   1.4 fF of minimum capacitance per fF of swing, at 0.18 um 1.0 fF and at
+   0.25 um 0.66 fF, so more of the short one lowers the bands faster than
+   it widens them. The table gives the small-signal range of band 4 at tt
+   and code 24 on the extraction, and the band that covers best there with
+   the tuning bench's offsets.
+
+   ============================================ ============ =============
+   Varactors per node (0.15, 0.18, 0.25 um)     Band 4 range Covering band
+   ============================================ ============ =============
+   26, 18, none (first cut)                     814 MHz      4
+   15.6, 18, 8 um                               955 MHz      about 2
+   10.4, 18, 10 um                              987 MHz      3
+   7.8, 13.5, 16 um                             1101 MHz     3
+   5.2, 9, 18 um                                1061 MHz     3
+   ============================================ ============ =============
+
+   The second row still had the wide band switches and caps of 2.3 and
+   8.7 um, the later rows the final bank. The tuning bench at tt on the third mix (commit 4a596f4) ranged band 4
+   over 11.569 to 12.422 GHz at code 17 but only 11.572 to 12.393 GHz,
+   821 MHz, at code 19 for the +20 mV threshold, since the larger swing
+   narrows the range. The fourth mix drew with a 0.15 um varactor of three
+   fingers, whose guard ring came 0.025 um from the trunk's Metal1 tap
+   (M1.b). Four fingers clear it but put a source and drain strip under the
+   trunk, which raised the tank's wiring to vctrl from 6.9 to 10.7 fF per
+   node and lowered every band by about 100 MHz. The fifth mix took that
+   back. On it (commit 496473b) the tuning bench covers in band 3 at tt,
+   903 MHz wide at code 19, and in band 4 at ss_hot, where it is 857 MHz
+   wide at code 23 but 833 MHz at code 25 for the +20 mV threshold, still
+   short of 850 MHz. The large swing now takes 115 to 139 MHz off the high
+   end and adds 45 to 61 MHz at the low end, against the 49 and 68 MHz the
+   first cut showed. The 0.25 um varactor's Q of 3 to 6 also raised the
+   trip code at ss_hot from 16 to 22 in band 4 and to 25 in band 7.
+
+Peak Kvco not flattened by length
+   A C-V sweep of one-finger varactors at tt puts the transitions of 0.13
+   to 0.35 um fingers within about 50 mV of each other, near 0.45 V of
+   vctrl, and an n-well on vdd moves a 0.18 um finger's by only about
+   0.1 V. A mix of lengths widens the range but keeps the C-V curve's
+   peak-to-mean slope, so the peak Kvco grows with the range.
+
 Peak detector and comparator
 ----------------------------
 
