@@ -87,10 +87,10 @@ xvarlongestp vctrl tankp vctrl vctrl sg13_lv_pmos w=18u l=0.25u ng=9 rfmode=1
 xvarlongestn vctrl tankn vctrl vctrl sg13_lv_pmos w=18u l=0.25u ng=9 rfmode=1
 
 * band bank, tankp side
-* Bits of 3.5, 7.0 and 14.1 fF per node at tt, fitted to the small-signal survey of the extraction
+* Bits of 3.6, 7.1 and 14.3 fF per node at tt, fitted to the small-signal survey of the extraction
 * (make survey); the first cut's 2, 4 and 8 um caps gave 1 : 2.24 : 4.35 once the switch node's wiring
 * and the switch's off capacitance were in, and a 99 MHz step from band 1 to 2 at tt.
-* 2 um by 2.2 um for bit 0 and 8.2 um for bit 2, against 4 um for bit 1: 1 : 2.00 : 4.03
+* 2 um by 2.2 um for bit 0 and 8.2 um for bit 2, against 4 um for bit 1: 1 : 2.00 : 4.02
 * 0.85 um switch fingers, 1.7 um per 2 um of cap: less off-state capacitance, which is fixed load
 * and held the bank's centre low, for a little less Q with the caps in
 * 0.15 um / 1 um pull-up: holds the off node at vdd, so the switch junction stays reverse biased
