@@ -214,6 +214,38 @@ Peak Kvco not flattened by length
    0.1 V. A mix of lengths widens the range but keeps the C-V curve's
    peak-to-mean slope, so the peak Kvco grows with the range.
 
+Band range not widened at a fixed centre
+   The bands at ss_hot must widen without moving, since ff_wcs covers in
+   band 1 and ss_bcs in band 6. That needs fixed capacitance cut, and the
+   varactors' own layout gives little. The table gives band 4 at ss_hot
+   and band 0 at tt from `make survey` on the extraction, with each
+   variant drawn on commit 4c46865 and not committed.
+
+   ================================== ================== ========== ==========
+   Varactor change                    ss_hot band 4      Range      tt band 0
+   ================================== ================== ========== ==========
+   none                               11.582-12.602 GHz  1020 MHz   1140 MHz
+   18 um / 0.25 um in 6 fingers       11.667-12.656 GHz  989 MHz    1107 MHz
+   20 um / 0.25 um in 6 fingers       11.567-12.603 GHz  1035 MHz   1157 MHz
+   21 um / 0.25 um in 4 fingers       11.572-12.606 GHz  1034 MHz   1156 MHz
+   ================================== ================== ========== ==========
+
+   Fewer and wider fingers lower both ends of the 0.25 um varactor's C-V
+   curve, so the width they free for more swing buys only about 15 MHz of
+   small-signal range at the same centre, about 12 MHz once the swing is
+   large. That leaves ss_hot near 845 MHz, short of 850 MHz, for 11 % more
+   0.25 um swing and its loss, so the change was dropped. The 0.15 and
+   0.18 um varactors in 5 fingers, with a gate rather than a strip under
+   the trunk, raised the tank's wiring to vctrl from 10.7 to 11.6 fF per
+   node. A C-V model of one-finger devices gives about 20 MHz more for the
+   0.15 um swing moved to 0.18 um at the same centre.
+
+   Any change that widens band 4 at ss_hot widens band 0 at tt by the same
+   fraction, and tt band 0's Kvco mean of 1.32 GHz/V reaches the 1.35
+   ceiling at about 2 % more range. A band range of 870 MHz at ss_hot
+   therefore also needs the spread of range between bands or corners to
+   shrink, not only less fixed capacitance.
+
 Peak detector and comparator
 ----------------------------
 
