@@ -14,8 +14,8 @@ vctrl_source vctrl_far 0 0.6
 rctrl vctrl_far vctrl 500
 xctrlshunt vctrl 0 cap_cmim w=25.8u l=25.8u
 
-* Hold the tail where the running tank holds it on average
-vtail xcore.tail 0 {vdd - 0.45}
+* Hold the tail where the oscillating core holds it at this corner (tail_v, the corner's parameter)
+vtail xcore.tail 0 {tail_v}
 
 * code drive through kit inverters, bands off
 xtaildrive0 tail0 code0 vdd 0 sg13g2_inv_1
