@@ -441,3 +441,31 @@ Band-bit fault stopped the model bench
    No sign-off corner of the present circuit has fewer than five. The
    patched core's model bench at ss_cold then read band_step 500.4 MHz and
    parameter_drift 214 % (`signoff sim` on a patched copy).
+
+Tail DAC kicked its own mirror gate
+   Each DAC bit switches its units' gates from vdd onto the mirror gate,
+   which has 2 pF on a 50 uA master. The DAC step bench (benches/dac_step.sp,
+   tail held at the oscillating core's voltage, extraction of 0d6c06d) reads
+   23 to 28 ns to settle within 1 % after 15 to 16 and 16 to 15, against
+   5 ns. On the schematic at ss_hot the current falls to 0.01 mA just after
+   15 to 16: bits 0 to 3 turn off through their pull-ups faster than bit 4's
+   16 unit gates come down through their 2 um pass gates, and the mirror gate
+   rises by 60 mV. Pass gates four times wider alone still take 20 ns. A
+   stiff gate, a 50 uA copy into an NMOS mirror that draws 800 uA through a
+   diode master of 16 master widths, with the pass gates four times wider,
+   settles in 3.2 ns (up) and 2.2 ns (down) at ss_hot on the schematic, but
+   the current still dips to 0.12 mA for about 1 ns, so it is not yet shown
+   that the tank keeps running. A current-steering DAC (units always on,
+   PMOS switches to the tail or to vss) moves no gate charge, but its series
+   switch takes 40 mV of the 300 mV the slow corners leave, and the first
+   trial (units and master twice as wide, 6 um switches per unit) gave half
+   the expected current at ss_hot. Neither is drawn yet.
+
+DAC full scale short at the core's tail voltage
+   Held at the tail voltage of the oscillating core (0.755 V at ss_cold) in
+   place of vdd - 0.45 V, the DAC bench reads a full scale of 2.493 mA at
+   ss_cold against the 2.5 mA floor, and 2.502 mA at ss_hot (extraction of
+   0d6c06d, `signoff sim signoff/vco_core.toml dac --samples 0`). Widening
+   the units and the master together by 1.5 lowered Vdsat but also the
+   current at ss_hot (1.057 against 1.116 mA at code 15 on the schematic with
+   the stiff gate), so the fix is still open.
