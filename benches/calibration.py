@@ -1,6 +1,8 @@
 """Calibration from enable, whole circuit at transistor level"""
 
+import itertools
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -49,6 +51,42 @@ def link_image(folder):
     link = Path(folder) / IMAGE_LINK
     link.unlink(missing_ok=True)
     link.symlink_to(IMAGE)
+
+
+def dac_units(netlist):
+    """One tail DAC unit per gate net: a device of the core with a terminal on its tail and its gate off the tank.
+
+    Magic names the extracted devices X0, X1 and so on, so they are found by their terminals."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    found = re.search(r"(?ims)^\.subckt\s+vco_core\s.*?^\.ends", text)
+    if not found:
+        raise measure.MeasureError(f"{netlist} holds no vco_core")
+    units = {}
+    for line in found[0].split("\n")[1:]:
+        words = line.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        nodes = [word.lower() for word in itertools.takewhile(lambda word: "=" not in word, words[1:])][:-1]
+        if "tail" in nodes and nodes[1] not in ("tankp", "tankn", "tail"):
+            units.setdefault(nodes[1], words[0].lower())
+    if len(units) != 5:
+        raise measure.MeasureError(f"the core's tail DAC units have gates {sorted(units)}, not five bits")
+    return sorted(units.values())
+
+
+def headroom_control(settings):
+    """Control lines that write each unit's |Vsd| and Vdsat, taken from the PSP model's vds and vdss."""
+    devices = [f"@n.xdut.xcore.{name}.nsg13_lv_pmos" for name in dac_units(settings["netlist"])]
+    return ["save " + " ".join(f"{device}[vds] {device}[vdss]" for device in devices),
+            *(f"let unit_headroom{index} = abs({device}[vds]) - {device}[vdss]" for index, device in enumerate(devices)),
+            "wrdata headroom.txt " + " ".join(f"unit_headroom{index}" for index in range(len(devices)))]
+
+
+def tail_headroom(path):
+    """Least unit Vsd less Vdsat over the last 10 ns, the least over the units."""
+    table = measure.read_wrdata(path)
+    late = table["time"] >= table["time"][-1] - 10e-9
+    return min(float(values[late].min()) for name, values in table.items() if name.startswith("unit_headroom"))
 
 
 def deck(settings, band, threshold_offset):
@@ -104,6 +142,7 @@ def deck(settings, band, threshold_offset):
         ".control",
         "save v(xdut.tankp) v(xdut.tankn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(fail) i(vsupply)",
         "save v(vdd) v(xdut.xcore.tail)",
+        *headroom_control(settings)[:1],
         "* Restore the analog truncation tolerance, which the event-driven devices lower to 1",
         "set xtrtol=7",
         f"tran {STEP:.6g} {STOP:.6g} 0 {STEP:.6g}",
@@ -112,6 +151,7 @@ def deck(settings, band, threshold_offset):
         "let tail_vsd = v(vdd) - v(xdut.xcore.tail)",
         "wrdata calibration.txt i(vsupply) v(xdut.tankp) v(xdut.tankn) v(code0) v(code1) v(code2) v(code3)"
         " v(code4) v(done) v(fail) tail_vsd",
+        *headroom_control(settings)[1:],
         ".endc",
         ".end"])
 
@@ -126,9 +166,11 @@ def main():
                      f"reltol {RELTOL:g}")
 
     link_image(settings["dir"])
-    path, = ngspice.run("calibration", deck(settings, band, threshold_offset), outputs=["calibration.txt"])
+    path, headroom = ngspice.run("calibration", deck(settings, band, threshold_offset),
+                                 outputs=["calibration.txt", "headroom.txt"])
     for line in calibration_post.figures(measure.read_wrdata(path), settings["vdd"]):
         print(line)
+    print(f"tail_headroom_v = {tail_headroom(headroom):.4g}")
     print(f"band = {band}")
     print(f"cpu_minutes = {os.times().children_user / 60:.3g}")
 
