@@ -36,15 +36,15 @@ xbanddrive2 band2 vdd vdd 0 sg13g2_inv_1
 save i(vtail) i(vtank)
 tran 10p 65n 0 20p
 let current = i(vtail) + i(vtank)
-* Charge delivered, rising with time, for time-weighted means
-let charge = integ(current)
 
 * Settling of each step: the last time the current lies 1 % off its mean over the 2 ns before the next step
+* Take the mean with meas, whose window ends exactly: a difference of the integral at the last time points
+* before each end spanned up to 2.02 ns of the 20 ps time grid and read the mean up to 1 % high.
 foreach step 5 35
   let start = $step * 1e-9
-  let before = vecmax(charge * (time le start + 28e-9))
-  let after = vecmax(charge * (time le start + 30e-9))
-  let final = (after - before) / 2e-9
+  let window_start = start + 28e-9
+  let window_stop = start + 30e-9
+  meas tran final avg current from=$&window_start to=$&window_stop
   let off = abs(current / final - 1) gt 0.01
   let last = vecmax(off * (time gt start) * (time le start + 30e-9) * time)
   let settle_ns = 1e9 * (last - start)
