@@ -15,58 +15,96 @@ xpairn tankn tankp tail tail sg13_lv_pmos w=18u l=0.13u ng=8 rfmode=1
 * 6 um / 0.25 um: every mirror on the iref net copies this device; twice the first cut's width
 * halves the current density, so the DAC units keep 0.25 V of Vdsat at ss_hot
 xmaster iref iref vdd vdd sg13_lv_pmos w=6u l=0.25u ng=1
-* 32 um / 4 um PMOS in inversion, 2 pF: holds the mirror gate while a bit's gates are pulled down from vdd
-xmasterdecap vdd iref vdd vdd sg13_lv_pmos w=32u l=4u ng=8
 
-* tail DAC, unit 10.8 um / 0.25 um, 90 uA
+* DAC gate line, a strong diode master servoed to the mirror master's current
+* A bit's unit gates come down from vdd onto this line, so it must take their charge and recover
+* within a nanosecond or two; the 50 uA master alone took 5 to 7 ns. An open-loop copy of iref into
+* the strong master spread full scale over 2.2 to 3.2 mA across the corners, since the copy's and
+* the NMOS mirror's drains sit where the supply puts them. The servo compares a replica on the line
+* with a copy of the master at equal drain voltages, so the line follows iref's density however
+* the supply moves.
+* 6 um / 0.25 um: a copy of the master, 50 uA
+xreference servo iref vdd vdd sg13_lv_pmos w=6u l=0.25u ng=1
+* 7.8 um against the units' 16.2 um: 104 uA a unit at the master's density, which brings full scale
+* to 2.8 mA at tt with the units at the tail's voltage rather than at their gate's
+xreplica sense dacbias vdd vdd sg13_lv_pmos w=7.8u l=0.25u ng=1
+* 2 um / 0.5 um pair, equal drain voltages at balance since the sink runs at their density
+xsensediode sense sense vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsensemirror servo sense vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* 16 copies of the sense pair's device: about 900 uA, which the line's master needs
+xsink dacbias servo vss vss sg13_lv_nmos w=32u l=0.5u ng=16
+* 144 um, 16 fingers: 900 uA give the line about 8 mS, so bit 4's charge settles in about 0.3 ns
+xdacmaster dacbias dacbias vdd vdd sg13_lv_pmos w=144u l=0.25u ng=16
+* 32 um / 4 um PMOS in inversion, 2 pF: holds the line while a bit's gates are pulled down from vdd
+xmasterdecap vdd dacbias vdd vdd sg13_lv_pmos w=32u l=4u ng=8
+
+* tail DAC, unit 16.2 um / 0.25 um, 90 uA
 * 90 uA: the real tank's parallel resistance needs 1.5 times the first cut's current for the same swing
-* 10.8 um at the master's density: the pair's Vsg leaves the units about 0.2 V at 1.08 V
-* 0.25 um keeps the gate area small, so a bit's switching lifts the mirror gate briefly
-xunit0 tail gate0 vdd vdd sg13_lv_pmos w=10.8u l=0.25u ng=1
-xunit1 tail gate1 vdd vdd sg13_lv_pmos w=21.6u l=0.25u ng=2
-xunit2 tail gate2 vdd vdd sg13_lv_pmos w=43.2u l=0.25u ng=4
-xunit3 tail gate3 vdd vdd sg13_lv_pmos w=86.4u l=0.25u ng=8
-xunit4 tail gate4 vdd vdd sg13_lv_pmos w=172.8u l=0.25u ng=16
+* 16.2 um, 1.5 times the master's width for the same current: the lower density lowers the units'
+* Vdsat, so they keep their headroom at the slow corners' tail voltage
+* 0.25 um keeps the gate area small, so a bit's switching lifts the line briefly
+xunit0 tail gate0 vdd vdd sg13_lv_pmos w=16.2u l=0.25u ng=1
+xunit1 tail gate1 vdd vdd sg13_lv_pmos w=32.4u l=0.25u ng=2
+xunit2 tail gate2 vdd vdd sg13_lv_pmos w=64.8u l=0.25u ng=4
+xunit3 tail gate3 vdd vdd sg13_lv_pmos w=129.6u l=0.25u ng=8
+xunit4 tail gate4 vdd vdd sg13_lv_pmos w=259.2u l=0.25u ng=16
 
 * DAC gate switches, bit 0
-* Each gate goes to the mirror bias through a transmission gate, or to vdd through a pull-up,
+* Each gate goes to the line through a transmission gate, or to vdd through a pull-up,
 * so no switch sits in series with the tail current.
-* 0.6 / 0.4 um local inverter and 1 um switches: the least that drive the small unit gates of
-* bits 0 to 2, so they add little charge to the mirror gate
+* Switch make-before-break: the pull-up's gate falls through a slow inverter (0.15 um NMOS, 2 um
+* long), so an outgoing bit keeps its current until the incoming bit's gates are down on the line.
+* Without it the current fell to 0.1 mA for a nanosecond at 15 to 16. The drawn wiring on the
+* pull-up's gate roughly triples the schematic's delay, which the length is sized for.
+* 0.6 / 0.4 um local inverter, 2 um pass devices and 1 um pull-up for one or two units
 xinvp0 tailb0 tail0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn0 tailb0 tail0 vss vss sg13_lv_nmos w=0.4u l=0.13u
-xpassn0 iref tail0 gate0 vss sg13_lv_nmos w=1u l=0.13u
-xpassp0 iref tailb0 gate0 vdd sg13_lv_pmos w=1u l=0.13u
-xoff0 gate0 tail0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdelayp0 offgate0 tailb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xdelayn0 offgate0 tailb0 vss vss sg13_lv_nmos w=0.15u l=2u
+xpassn0 dacbias tail0 gate0 vss sg13_lv_nmos w=2u l=0.13u
+xpassp0 dacbias tailb0 gate0 vdd sg13_lv_pmos w=2u l=0.13u
+xoff0 gate0 offgate0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * DAC gate switches, bit 1
 xinvp1 tailb1 tail1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn1 tailb1 tail1 vss vss sg13_lv_nmos w=0.4u l=0.13u
-xpassn1 iref tail1 gate1 vss sg13_lv_nmos w=1u l=0.13u
-xpassp1 iref tailb1 gate1 vdd sg13_lv_pmos w=1u l=0.13u
-xoff1 gate1 tail1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdelayp1 offgate1 tailb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xdelayn1 offgate1 tailb1 vss vss sg13_lv_nmos w=0.15u l=2u
+xpassn1 dacbias tail1 gate1 vss sg13_lv_nmos w=2u l=0.13u
+xpassp1 dacbias tailb1 gate1 vdd sg13_lv_pmos w=2u l=0.13u
+xoff1 gate1 offgate1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * DAC gate switches, bit 2
+* 4 um pass devices: 140 fF of unit gates
 xinvp2 tailb2 tail2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn2 tailb2 tail2 vss vss sg13_lv_nmos w=0.4u l=0.13u
-xpassn2 iref tail2 gate2 vss sg13_lv_nmos w=1u l=0.13u
-xpassp2 iref tailb2 gate2 vdd sg13_lv_pmos w=1u l=0.13u
-xoff2 gate2 tail2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdelayp2 offgate2 tailb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xdelayn2 offgate2 tailb2 vss vss sg13_lv_nmos w=0.15u l=2u
+xpassn2 dacbias tail2 gate2 vss sg13_lv_nmos w=4u l=0.13u
+xpassp2 dacbias tailb2 gate2 vdd sg13_lv_pmos w=4u l=0.13u
+xoff2 gate2 offgate2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * DAC gate switches, bit 3
-* 2 um pass devices: 300 fF of unit gates settle within 2 ns
+* NMOS pass device twice the PMOS: near the line's 0.44 V at the slow corners the PMOS barely conducts
+* 2 um pull-up: 280 fF of unit gates off within 2 ns after the delay
 xinvp3 tailb3 tail3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn3 tailb3 tail3 vss vss sg13_lv_nmos w=0.4u l=0.13u
-xpassn3 iref tail3 gate3 vss sg13_lv_nmos w=2u l=0.13u
-xpassp3 iref tailb3 gate3 vdd sg13_lv_pmos w=2u l=0.13u
-xoff3 gate3 tail3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdelayp3 offgate3 tailb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xdelayn3 offgate3 tailb3 vss vss sg13_lv_nmos w=0.15u l=2u
+xpassn3 dacbias tail3 gate3 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xpassp3 dacbias tailb3 gate3 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xoff3 gate3 offgate3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * DAC gate switches, bit 4
+* 32 and 16 um pass devices bring 560 fF of unit gates onto the line within 1.5 ns at ss_cold
+* 0.8 um delay: bits 0 to 3 come on faster than bit 4, and its 4 um pull-up's gate is four times larger
 xinvp4 tailb4 tail4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn4 tailb4 tail4 vss vss sg13_lv_nmos w=0.4u l=0.13u
-xpassn4 iref tail4 gate4 vss sg13_lv_nmos w=2u l=0.13u
-xpassp4 iref tailb4 gate4 vdd sg13_lv_pmos w=2u l=0.13u
-xoff4 gate4 tail4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdelayp4 offgate4 tailb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xdelayn4 offgate4 tailb4 vss vss sg13_lv_nmos w=0.15u l=0.8u
+xpassn4 dacbias tail4 gate4 vss sg13_lv_nmos w=32u l=0.13u ng=8
+xpassp4 dacbias tailb4 gate4 vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xoff4 gate4 offgate4 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * varactors, gates on the tank, source, drain and n-well on vctrl
 * 2.6 um fingers at 0.15 um, the best Q of the lengths and finger widths tried: 8.9 to 11.2 at 12 GHz

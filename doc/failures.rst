@@ -469,3 +469,43 @@ DAC full scale short at the core's tail voltage
    the units and the master together by 1.5 lowered Vdsat but also the
    current at ss_hot (1.057 against 1.116 mA at code 15 on the schematic with
    the stiff gate), so the fix is still open.
+
+Open-loop stiff gate spread the full scale
+   A 50 uA PMOS copy of iref into an NMOS diode, mirrored 1:16 into a
+   strong PMOS diode master on the DAC's gate line, settled fast but put
+   the full scale at 2.31 mA at ss_hot and 3.12 mA at ff_cold on the
+   schematic with the tail at each corner's tail_v (units 10.8 um, NMOS
+   2 um / 0.5 um), against 2.5 to 3.1 mA. The copy's drain and the NMOS
+   sink's drain sit where the NMOS diode and the supply put them, up to
+   0.3 V from the master's, and each copied current moved by 4 to 7 %. Longer
+   NMOS devices (1 and 2 um) moved the spread but did not narrow it. A servo
+   now sets the line. A replica on the line and a copy of the master compare
+   their currents through an NMOS mirror at equal drain voltages, and drive
+   the sink's gate, so the line follows the master's current density. The
+   line then sits within 1 mV of iref at every corner on the schematic.
+
+Weaker pull-ups did not stop the dip
+   With the servoed line and pass devices of 2 to 16 um, the current still
+   fell to 0.06 mA for about 0.5 ns after 15 to 16 at ss_hot on the
+   schematic, since bits 0 to 3 turn off within 0.2 ns of the code while
+   bit 4's gates need about 1 ns to come down. Pull-ups of 0.15 to 0.5 um
+   left a dip to 0.3 to 0.6 mA and slowed 16 to 15. Each pull-up's gate now
+   falls through its own slow inverter, so an outgoing bit keeps its current
+   until the incoming bit is on.
+
+Drawn wiring tripled the switch delay
+   The delay inverters' NMOS devices were sized on the schematic at 4 um
+   (bits 0 to 3) and 1.5 um (bit 4). On the extraction the pull-up gates'
+   wiring made them about three times slower, both bits stayed on together
+   for about 2 ns with up to 3.1 mA, and dac_step read 5.17 ns at ss_hot
+   after 15 to 16 (`signoff sim -j 2 signoff/vco_core.toml dac_step`). The
+   devices are now 2 um and 0.8 um long.
+
+Step bench read its final value high
+   The step bench took each step's final current from the difference of the
+   integrated current at the last time points before the ends of its 2 ns
+   window, so the window could span 2.02 ns of the 20 ps time grid and read
+   the mean up to 1 % high. At ss_cold after 15 to 16 it read 1.3312 mA
+   against a flat 1.3209 mA, and 5.08 ns of settling where the waveform
+   stays within 1 % after 3.78 ns. The bench now takes the mean with meas
+   between the exact ends of the window.

@@ -7,16 +7,30 @@ array set size {
     pair_ng     8
     master_w    6
     master_l    0.25
+    reference_w 6
+    replica_w   7.8
+    sense_w     2
+    sense_l     0.5
+    sink_w      32
+    sink_ng     16
+    line_w      144
+    line_ng     16
     decap_w     32
     decap_l     4
     decap_ng    8
-    unit_w      10.8
+    unit_w      16.2
     unit_l      0.25
     invp_w      0.6
     invn_w      0.4
     switch_l    0.13
-    pass_w      {1 1 1 2 2}
-    off_w       1
+    passn_w     {2 2 4 16 32}
+    passn_ng    {1 1 1 4 8}
+    passp_w     {2 2 4 8 16}
+    passp_ng    {1 1 1 2 4}
+    off_w       {1 1 1 2 4}
+    delayp_w    0.6
+    delayn_w    0.15
+    delayn_l    {2 2 2 2 0.8}
     varshort_w  26
     varshort_l  0.15
     varshort_ng 10
@@ -93,15 +107,23 @@ foreach side {p n} {
 expect xpairp $size(pair_w) $size(pair_l) $size(pair_ng)
 expect xpairn $size(pair_w) $size(pair_l) $size(pair_ng)
 expect xmaster $size(master_w) $size(master_l)
+expect xreference $size(reference_w) $size(master_l)
+expect xreplica $size(replica_w) $size(master_l)
+expect xsensediode $size(sense_w) $size(sense_l)
+expect xsensemirror $size(sense_w) $size(sense_l)
+expect xsink $size(sink_w) $size(sense_l) $size(sink_ng)
+expect xdacmaster $size(line_w) $size(master_l) $size(line_ng)
 expect xmasterdecap $size(decap_w) $size(decap_l) $size(decap_ng)
 # Each DAC bit is one device of 2^bit unit fingers in the schematic, drawn as that many units
 for {set bit 0} {$bit < 5} {incr bit} {
     expect xunit$bit [* $size(unit_w) [<< 1 $bit]] $size(unit_l) [<< 1 $bit]
     expect xinvp$bit $size(invp_w) $size(switch_l)
     expect xinvn$bit $size(invn_w) $size(switch_l)
-    expect xpassn$bit [lindex $size(pass_w) $bit] $size(switch_l)
-    expect xpassp$bit [lindex $size(pass_w) $bit] $size(switch_l)
-    expect xoff$bit $size(off_w) $size(switch_l)
+    expect xdelayp$bit $size(delayp_w) $size(switch_l)
+    expect xdelayn$bit $size(delayn_w) [lindex $size(delayn_l) $bit]
+    expect xpassn$bit [lindex $size(passn_w) $bit] $size(switch_l) [lindex $size(passn_ng) $bit]
+    expect xpassp$bit [lindex $size(passp_w) $bit] $size(switch_l) [lindex $size(passp_ng) $bit]
+    expect xoff$bit [lindex $size(off_w) $bit] $size(switch_l)
 }
 
 puts "vco_core: checking $schematic against the size table"
@@ -390,15 +412,28 @@ puts "vco_core: drawing"
 # and shorten the source and drain contacts to clear the gate contacts of neighbouring fingers.
 set p_params {guard 1 topc 1 botc 0 viagate 0 set_y_to_guard 0.6 diffcov 90 viasrc 90 viadrn 90 gate_to_polycont 0.3}
 set shape(master) [make sg13_lv_pmos w $size(master_w) l $size(master_l) nf 1 {*}$p_params]
+set shape(reference) [make sg13_lv_pmos w $size(reference_w) l $size(master_l) nf 1 {*}$p_params]
+set shape(replica) [make sg13_lv_pmos w $size(replica_w) l $size(master_l) nf 1 {*}$p_params]
+set shape(line) [make sg13_lv_pmos w [/ $size(line_w) [double $size(line_ng)]] l $size(master_l) \
+    nf $size(line_ng) conn_gates 1 {*}$p_params]
+set shape(sense) [make sg13_lv_nmos w $size(sense_w) l $size(sense_l) nf 1 {*}$p_params]
+set shape(sink) [make sg13_lv_nmos w [/ $size(sink_w) [double $size(sink_ng)]] l $size(sense_l) \
+    nf $size(sink_ng) conn_gates 1 {*}$p_params]
 set shape(decap) [make sg13_lv_pmos w [/ $size(decap_w) [double $size(decap_ng)]] l $size(decap_l) \
     nf $size(decap_ng) conn_gates 1 {*}$p_params]
 set shape(invp) [make sg13_lv_pmos w $size(invp_w) l $size(switch_l) nf 1 {*}$p_params]
-set shape(off) [make sg13_lv_pmos w $size(off_w) l $size(switch_l) nf 1 {*}$p_params]
 set shape(invn) [make sg13_lv_nmos w $size(invn_w) l $size(switch_l) nf 1 {*}$p_params]
+set shape(delayp) [make sg13_lv_pmos w $size(delayp_w) l $size(switch_l) nf 1 {*}$p_params]
 for {set bit 0} {$bit < 5} {incr bit} {
-    set w [lindex $size(pass_w) $bit]
-    set shape(passp$bit) [make sg13_lv_pmos w $w l $size(switch_l) nf 1 {*}$p_params]
-    set shape(passn$bit) [make sg13_lv_nmos w $w l $size(switch_l) nf 1 {*}$p_params]
+    set shape(off$bit) [make sg13_lv_pmos w [lindex $size(off_w) $bit] l $size(switch_l) nf 1 {*}$p_params]
+    foreach type {p n} {
+        set ng [lindex $size(pass${type}_ng) $bit]
+        set shape(pass$type$bit) [make sg13_lv_${type}mos w [/ [lindex $size(pass${type}_w) $bit] [double $ng]] \
+            l $size(switch_l) nf $ng conn_gates 1 {*}$p_params]
+    }
+    # Keep the narrow delay device's gate contact clear of its dogbone contacts, as for the band pull-up
+    set shape(delayn$bit) [make sg13_lv_nmos w $size(delayn_w) l [lindex $size(delayn_l) $bit] nf 1 \
+        {*}$p_params gate_to_polycont 0.35]
 }
 set dac_nf [expr {31 + 2 * $dummies}]
 set shape(dac) [make sg13_lv_pmos w $size(unit_w) l $size(unit_l) nf $dac_nf conn_gates 0 {*}$p_params]
@@ -427,13 +462,13 @@ set slice_w 0
 for {set bit 0} {$bit < 5} {incr bit} {
     set x 0
     set places {}
-    foreach device [list invp passp$bit off] {
+    foreach device [list invp delayp passp$bit off$bit] {
         lappend places [+ $x [/ [width $shape($device)] 2.0]]
         set x [+ $x [width $shape($device)] $device_gap]
     }
     set row_p $x
     set x 0
-    foreach device [list invn passn$bit] {
+    foreach device [list invn delayn$bit passn$bit] {
         lappend places [+ $x [/ [width $shape($device)] 2.0]]
         set x [+ $x [width $shape($device)] $device_gap]
     }
@@ -444,40 +479,80 @@ set logic_w [* 5 $slice_w]
 set logic_left [- [/ $logic_w 2.0]]
 
 # Row heights
-set h_p [max [height $shape(invp)] [height $shape(off)]]
+set h_p [max [height $shape(invp)] [height $shape(delayp)]]
 set h_n [height $shape(invn)]
 for {set bit 0} {$bit < 5} {incr bit} {
-    set h_p [max $h_p [height $shape(passp$bit)]]
-    set h_n [max $h_n [height $shape(passn$bit)]]
+    set h_p [max $h_p [height $shape(passp$bit)] [height $shape(off$bit)]]
+    set h_n [max $h_n [height $shape(passn$bit)] [height $shape(delayn$bit)]]
 }
 
-# Bottom channel: master drain and the supply
+# Place devices side by side, centred on x = 0, with their bottoms at y
+proc row {y names} {
+    global shape device_gap
+    set row_w [- $device_gap]
+    foreach {name kind} $names {set row_w [+ $row_w [width $shape($kind)] $device_gap]}
+    set x [- [/ $row_w 2.0]]
+    set placed [dict create]
+    foreach {name kind} $names {
+        dict set placed $name [put $name $shape($kind) [+ $x [/ [width $shape($kind)] 2.0]] [+ $y [bottom_offset $shape($kind)]]]
+        set x [+ $x [width $shape($kind)] $device_gap]
+    }
+    return [list $row_w $placed]
+}
+
+# Sink channel: drains of the servo's NMOS row and the ground
 set y 0
-set y [channel bottom $y [list [list iref $signal_w] [list vdd $power_w]]]
+set y [channel chn $y [list [list sense $signal_w] [list servo $signal_w] [list dacbias $signal_w] [list vss $power_w]]]
 set y [+ $y 0.5]
 
-# Decap row: master at the left, the decap beside it
-set row_h [max [height $shape(master)] [height $shape(decap)]]
-set decap_row_w [+ [width $shape(master)] $device_gap [width $shape(decap)]]
-set x [- [/ $decap_row_w 2.0]]
-set master [put xmaster $shape(master) [+ $x [/ [width $shape(master)] 2.0]] [+ $y [bottom_offset $shape(master)]]]
-set x [+ $x [width $shape(master)] $device_gap]
-set decap [put xmasterdecap $shape(decap) [+ $x [/ [width $shape(decap)] 2.0]] [+ $y [bottom_offset $shape(decap)]]]
-set y [+ $y $row_h 0.5]
+# Servo row: sense pair, then the line's sink
+lassign [row $y {xsensediode sense xsensemirror sense xsink sink}] servo_row_w placed
+dict with placed {}
+set y [+ $y [max [height $shape(sense)] [height $shape(sink)]] 0.5]
 
-# Channel B: decap gates below, NMOS sources and drains above
-set y [channel chb $y [list [list iref $signal_w] [list vss $power_w] \
-    [list {tailb0 tailb1 tailb2 tailb3 tailb4} $signal_w] [list {gate0 gate1 gate2 gate3 gate4} $signal_w]]]
+# Bottom channel: servo gates below, the masters' sources and drains above
+set y [channel bottom $y [list [list sense $signal_w] [list servo $signal_w] [list iref $signal_w] \
+    [list dacbias $signal_w] [list vdd $power_w]]]
 set y [+ $y 0.5]
 
-# Master and decap wiring
-down $master 0 bottom iref
-down $master 1 bottom vdd
-up [strip $master 0.5] [dict get $master ygate] chb iref
-tie $master bottom vdd
-for {set k 0} {$k <= $size(decap_ng)} {incr k} {down $decap $k bottom vdd}
-up [gatex $decap 0] [dict get $decap ygate] chb iref
-tie $decap bottom vdd
+# Servo row wiring
+down $xsensediode 0 chn sense
+down $xsensediode 1 chn vss
+up [gatex $xsensediode 0] [dict get $xsensediode ygate] bottom sense
+down $xsensemirror 0 chn servo
+down $xsensemirror 1 chn vss
+up [gatex $xsensemirror 0] [dict get $xsensemirror ygate] bottom sense
+for {set k 0} {$k <= $size(sink_ng)} {incr k} {down $xsink $k chn [expr {$k % 2 ? "dacbias" : "vss"}]}
+up [gatex $xsink 0] [dict get $xsink ygate] bottom servo
+foreach device [list $xsensediode $xsensemirror $xsink] {tie $device chn vss}
+
+# Decap row: mirror master, the servo's copy and replica, the line's master and its decap
+lassign [row $y {xmaster master xreference reference xreplica replica xdacmaster line xmasterdecap decap}] \
+    decap_row_w placed
+dict with placed {}
+set y [+ $y [max [height $shape(master)] [height $shape(replica)] [height $shape(line)] [height $shape(decap)]] 0.5]
+
+# Channel B: decap row gates below, NMOS sources and drains above
+set y [channel chb $y [list [list iref $signal_w] [list dacbias $signal_w] [list vss $power_w] \
+    [list {tailb0 tailb1 tailb2 tailb3 tailb4} $signal_w] [list {gate0 gate1 gate2 gate3 gate4} $signal_w] \
+    [list {offgate0 offgate1 offgate2 offgate3 offgate4} $signal_w]]]
+set y [+ $y 0.5]
+
+# Decap row wiring
+down $xmaster 0 bottom iref
+down $xmaster 1 bottom vdd
+up [gatex $xmaster 0] [dict get $xmaster ygate] chb iref
+down $xreference 0 bottom servo
+down $xreference 1 bottom vdd
+up [gatex $xreference 0] [dict get $xreference ygate] chb iref
+down $xreplica 0 bottom sense
+down $xreplica 1 bottom vdd
+up [gatex $xreplica 0] [dict get $xreplica ygate] chb dacbias
+for {set k 0} {$k <= $size(line_ng)} {incr k} {down $xdacmaster $k bottom [expr {$k % 2 ? "dacbias" : "vdd"}]}
+up [gatex $xdacmaster 0] [dict get $xdacmaster ygate] chb dacbias
+for {set k 0} {$k <= $size(decap_ng)} {incr k} {down $xmasterdecap $k bottom vdd}
+up [gatex $xmasterdecap 0] [dict get $xmasterdecap ygate] chb dacbias
+foreach device [list $xmaster $xreference $xreplica $xdacmaster $xmasterdecap] {tie $device bottom vdd}
 
 # NMOS row of the logic slices
 set row_n_y $y
@@ -486,52 +561,66 @@ set y [+ $y $h_n 0.5]
 # Channel M: NMOS gates below, PMOS sources and drains above
 set y [channel chm $y [list [list {tail0 tail1 tail2 tail3 tail4} $signal_w] \
     [list {gate0 gate1 gate2 gate3 gate4} $signal_w] [list {tailb0 tailb1 tailb2 tailb3 tailb4} $signal_w] \
-    [list iref $signal_w] [list vdd $power_w]]]
+    [list {offgate0 offgate1 offgate2 offgate3 offgate4} $signal_w] [list dacbias $signal_w] [list vdd $power_w]]]
 set y [+ $y 0.5]
 set row_p_y $y
 set y [+ $y $h_p 0.5]
 
 # Channel G: PMOS gates below, DAC sources and drains above
 set y [channel chg $y [list [list {tail0 tail1 tail2 tail3 tail4} $signal_w] \
-    [list {tailb0 tailb1 tailb2 tailb3 tailb4} $signal_w] [list tail $power_w] [list vdd $power_w]]]
+    [list {tailb0 tailb1 tailb2 tailb3 tailb4} $signal_w] [list {offgate0 offgate1 offgate2 offgate3 offgate4} $signal_w] \
+    [list tail $power_w] [list vdd $power_w]]]
 set y [+ $y 0.5]
 
 # Logic slices
 for {set bit 0} {$bit < 5} {incr bit} {
     set left [+ $logic_left [* $bit $slice_w]]
-    lassign [lindex $slice_x $bit] x_invp x_passp x_off x_invn x_passn
+    lassign [lindex $slice_x $bit] x_invp x_delayp x_passp x_off x_invn x_delayn x_passn
     set invp [put xinvp$bit $shape(invp) [+ $left $x_invp] [+ $row_p_y [bottom_offset $shape(invp)]]]
+    set delayp [put xdelayp$bit $shape(delayp) [+ $left $x_delayp] [+ $row_p_y [bottom_offset $shape(delayp)]]]
     set passp [put xpassp$bit $shape(passp$bit) [+ $left $x_passp] [+ $row_p_y [bottom_offset $shape(passp$bit)]]]
-    set off [put xoff$bit $shape(off) [+ $left $x_off] [+ $row_p_y [bottom_offset $shape(off)]]]
+    set off [put xoff$bit $shape(off$bit) [+ $left $x_off] [+ $row_p_y [bottom_offset $shape(off$bit)]]]
     set invn [put xinvn$bit $shape(invn) [+ $left $x_invn] [+ $row_n_y [bottom_offset $shape(invn)]]]
+    set delayn [put xdelayn$bit $shape(delayn$bit) [+ $left $x_delayn] [+ $row_n_y [bottom_offset $shape(delayn$bit)]]]
     set passn [put xpassn$bit $shape(passn$bit) [+ $left $x_passn] [+ $row_n_y [bottom_offset $shape(passn$bit)]]]
 
     # Join sources, drains, gates and rings
     down $invp 0 chm vdd
     down $invp 1 chm tailb$bit
-    down $passp 0 chm iref
-    down $passp 1 chm gate$bit
+    down $delayp 0 chm vdd
+    down $delayp 1 chm offgate$bit
+    for {set k 0} {$k <= [lindex $size(passp_ng) $bit]} {incr k} {
+        down $passp $k chm [expr {$k % 2 ? "gate$bit" : "dacbias"}]
+    }
     down $off 0 chm gate$bit
     down $off 1 chm vdd
     down $invn 0 chb vss
     down $invn 1 chb tailb$bit
-    down $passn 0 chb iref
-    down $passn 1 chb gate$bit
-    foreach device [list $invp $passp $off] {tie $device chm vdd}
-    foreach device [list $invn $passn] {tie $device chb vss}
+    down $delayn 0 chb vss
+    down $delayn 1 chb offgate$bit
+    for {set k 0} {$k <= [lindex $size(passn_ng) $bit]} {incr k} {
+        down $passn $k chb [expr {$k % 2 ? "gate$bit" : "dacbias"}]
+    }
+    foreach device [list $invp $delayp $passp $off] {tie $device chm vdd}
+    foreach device [list $invn $delayn $passn] {tie $device chb vss}
     up [gatex $invp 0] [dict get $invp ygate] chg tail$bit
-    up [gatex $off 0] [dict get $off ygate] chg tail$bit
+    up [gatex $delayp 0] [dict get $delayp ygate] chg tailb$bit
+    up [gatex $off 0] [dict get $off ygate] chg offgate$bit
     up [gatex $passp 0] [dict get $passp ygate] chg tailb$bit
     up [gatex $invn 0] [dict get $invn ygate] chm tail$bit
+    up [gatex $delayn 0] [dict get $delayn ygate] chm tailb$bit
     up [gatex $passn 0] [dict get $passn ygate] chm tail$bit
 
-    # Risers: control in from the bottom edge, inverted control, DAC gate up
+    # Risers: control in from the bottom edge, inverted control, pull-up gate, DAC gate up
     set x_tail [+ $left 0.4]
     set x_tailb [+ $left [/ $slice_w 2.0]]
     set x_gate [+ $left $slice_w -0.4 -$device_gap]
+    # Keep the riser on a 10 nm grid: a via box that snaps narrower than 0.2 um gets no via
+    set x_offgate [/ [round [* [+ $x_tailb $x_gate] 50.0]] 100.0]
     riser tail$bit $x_tail 0 [+ [level chg tail$bit] 0.2] $signal_w {chm chg}
     pin tail$bit m4 [- $x_tail 0.15] 0 [+ $x_tail 0.15] 0.3
     riser tailb$bit $x_tailb [- [level chb tailb$bit] 0.2] [+ [level chg tailb$bit] 0.2] $signal_w {chb chm chg}
+    riser offgate$bit $x_offgate [- [level chb offgate$bit] 0.2] [+ [level chg offgate$bit] 0.2] $signal_w {chb chm chg}
     set gate_riser($bit) $x_gate
     riser gate$bit $x_gate [- [level chb gate$bit] 0.2] [+ [level chm gate$bit] 0.2] $signal_w {chb chm}
 }
@@ -802,15 +891,20 @@ for {set bit 0} {$bit < 3} {incr bit} {
     pin band$bit m3 -0.9 [- $y 0.15] -0.5 [+ $y 0.15]
 }
 
-# iref riser left of the master and the logic, pin at the bottom edge
-set x_iref [- [min [dict get $master left] $logic_left] 0.6]
-riser iref $x_iref 0 [+ [level chm iref] 0.2] $signal_w {bottom chb chm}
-use bottom iref [strip $master 0]
+# Bias risers left of the bias rows and the logic, the iref pin at the bottom edge
+set x_iref [- [min [dict get $xmaster left] [dict get $xsensediode left] $logic_left] 0.6]
+riser iref $x_iref 0 [+ [level chb iref] 0.2] $signal_w {bottom chb}
 pin iref m4 [- $x_iref 0.15] 0 [+ $x_iref 0.15] 0.3
+set x_servo [- $x_iref 0.8]
+riser servo $x_servo [- [level chn servo] 0.2] [+ [level bottom servo] 0.2] $signal_w {chn bottom}
+set x_sense [- $x_servo 0.8]
+riser sense $x_sense [- [level chn sense] 0.2] [+ [level bottom sense] 0.2] $signal_w {chn bottom}
+set x_dacbias [- $x_sense 0.8]
+riser dacbias $x_dacbias [- [level chn dacbias] 0.2] [+ [level chm dacbias] 0.2] $signal_w {chn bottom chb chm}
 
 # Supply spines at both sides
-set extent [max [/ $logic_w 2.0] [/ $decap_row_w 2.0] [dict get $dac right] $band_outer \
-    [+ $trunk_x $var_half] $cap_outer]
+set extent [max [/ $logic_w 2.0] [/ $decap_row_w 2.0] [/ $servo_row_w 2.0] [- $x_dacbias] \
+    [dict get $dac right] $band_outer [+ $trunk_x $var_half] $cap_outer]
 set vss_x [+ $extent 1.0 [/ $spine_w 2.0]]
 set vdd_x [+ $vss_x $spine_w 0.6]
 foreach sign {-1 1} {
