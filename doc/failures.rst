@@ -536,3 +536,71 @@ Band-bit fault stopped the model bench
    No sign-off corner of the present circuit has fewer than five. The
    patched core's model bench at ss_cold then read band_step 500.4 MHz and
    parameter_drift 214 % (`signoff sim` on a patched copy).
+
+Tail DAC kicked its own mirror gate
+   Each DAC bit switches its units' gates from vdd onto the mirror gate,
+   which has 2 pF on a 50 uA master. The DAC step bench (benches/dac_step.sp,
+   tail held at the oscillating core's voltage, extraction of 0d6c06d) reads
+   23 to 28 ns to settle within 1 % after 15 to 16 and 16 to 15, against
+   5 ns. On the schematic at ss_hot the current falls to 0.01 mA just after
+   15 to 16: bits 0 to 3 turn off through their pull-ups faster than bit 4's
+   16 unit gates come down through their 2 um pass gates, and the mirror gate
+   rises by 60 mV. Pass gates four times wider alone still take 20 ns. A
+   stiff gate, a 50 uA copy into an NMOS mirror that draws 800 uA through a
+   diode master of 16 master widths, with the pass gates four times wider,
+   settles in 3.2 ns (up) and 2.2 ns (down) at ss_hot on the schematic, but
+   the current still dips to 0.12 mA for about 1 ns, so it is not yet shown
+   that the tank keeps running. A current-steering DAC (units always on,
+   PMOS switches to the tail or to vss) moves no gate charge, but its series
+   switch takes 40 mV of the 300 mV the slow corners leave, and the first
+   trial (units and master twice as wide, 6 um switches per unit) gave half
+   the expected current at ss_hot. Neither is drawn yet.
+
+DAC full scale short at the core's tail voltage
+   Held at the tail voltage of the oscillating core (0.755 V at ss_cold) in
+   place of vdd - 0.45 V, the DAC bench reads a full scale of 2.493 mA at
+   ss_cold against the 2.5 mA floor, and 2.502 mA at ss_hot (extraction of
+   0d6c06d, `signoff sim signoff/vco_core.toml dac --samples 0`). Widening
+   the units and the master together by 1.5 lowered Vdsat but also the
+   current at ss_hot (1.057 against 1.116 mA at code 15 on the schematic with
+   the stiff gate), so the fix is still open.
+
+Open-loop stiff gate spread the full scale
+   A 50 uA PMOS copy of iref into an NMOS diode, mirrored 1:16 into a
+   strong PMOS diode master on the DAC's gate line, settled fast but put
+   the full scale at 2.31 mA at ss_hot and 3.12 mA at ff_cold on the
+   schematic with the tail at each corner's tail_v (units 10.8 um, NMOS
+   2 um / 0.5 um), against 2.5 to 3.1 mA. The copy's drain and the NMOS
+   sink's drain sit where the NMOS diode and the supply put them, up to
+   0.3 V from the master's, and each copied current moved by 4 to 7 %. Longer
+   NMOS devices (1 and 2 um) moved the spread but did not narrow it. A servo
+   now sets the line. A replica on the line and a copy of the master compare
+   their currents through an NMOS mirror at equal drain voltages, and drive
+   the sink's gate, so the line follows the master's current density. The
+   line then sits within 1 mV of iref at every corner on the schematic.
+
+Weaker pull-ups did not stop the dip
+   With the servoed line and pass devices of 2 to 16 um, the current still
+   fell to 0.06 mA for about 0.5 ns after 15 to 16 at ss_hot on the
+   schematic, since bits 0 to 3 turn off within 0.2 ns of the code while
+   bit 4's gates need about 1 ns to come down. Pull-ups of 0.15 to 0.5 um
+   left a dip to 0.3 to 0.6 mA and slowed 16 to 15. Each pull-up's gate now
+   falls through its own slow inverter, so an outgoing bit keeps its current
+   until the incoming bit is on.
+
+Drawn wiring tripled the switch delay
+   The delay inverters' NMOS devices were sized on the schematic at 4 um
+   (bits 0 to 3) and 1.5 um (bit 4). On the extraction the pull-up gates'
+   wiring made them about three times slower, both bits stayed on together
+   for about 2 ns with up to 3.1 mA, and dac_step read 5.17 ns at ss_hot
+   after 15 to 16 (`signoff sim -j 2 signoff/vco_core.toml dac_step`). The
+   devices are now 2 um and 0.8 um long.
+
+Step bench read its final value high
+   The step bench took each step's final current from the difference of the
+   integrated current at the last time points before the ends of its 2 ns
+   window, so the window could span 2.02 ns of the 20 ps time grid and read
+   the mean up to 1 % high. At ss_cold after 15 to 16 it read 1.3312 mA
+   against a flat 1.3209 mA, and 5.08 ns of settling where the waveform
+   stays within 1 % after 3.78 ns. The bench now takes the mean with meas
+   between the exact ends of the window.
