@@ -3,7 +3,7 @@
 * supply and reference current
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.2
-iref iref 0 50u
+iref iref 0 dc 50u ac 1
 
 * core with its tank nodes at the lines' DC level
 xcore vdd 0 tankp tankn vctrl iref tail0 tail1 tail2 tail3 tail4 band0 band1 band2 vco_core
@@ -56,5 +56,11 @@ let carry_step_lsb = ($current16 - $current15) / lsb
 echo "lsb_ua = $&lsb_ua"
 echo "full_scale_ma = $&full_scale_ma"
 echo "carry_step_lsb = $&carry_step_lsb"
+
+* Show the DAC line's servo stable by its closed-loop peaking from iref to the tail current, code 31
+ac dec 20 1e5 1e10
+let transfer = mag(i(vtail) + i(vtank))
+let servo_peaking_db = 20 * log10(vecmax(transfer) / transfer[0])
+echo "servo_peaking_db = $&servo_peaking_db"
 .endc
 .end
