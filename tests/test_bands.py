@@ -18,8 +18,8 @@ def test_each_corner_has_its_own_band():
     assert bands.calibration_band("ss_hot", case("bands_two_corners.txt")) == 2
 
 
-def test_the_project_table_gives_every_sign_off_corner():
-    assert sorted(bands.read()) == ["ff_cold", "ss_cold", "ss_hot", "tt"]
+def test_the_project_table_gives_every_sign_off_corner_and_crossing():
+    assert sorted(bands.read()) == ["ff_cold", "ff_hot", "ff_wcs", "ss_bcs", "ss_cold", "ss_hot", "tt"]
 
 
 def test_a_corner_not_listed_fails():
