@@ -57,7 +57,7 @@ crossings: logic layout
 	signoff sim crossings/vco_core.toml dac --corner $(CROSSINGS) --samples 10 --out $(BUILD)/crossings/dac
 	signoff sim crossings/klovco.toml offset --corner $(CROSSINGS) --samples 10 --out $(BUILD)/crossings/offset
 	signoff sim crossings/klovco.toml buffer --corner $(CROSSINGS) --out $(BUILD)/crossings/buffer
-	signoff sim crossings/klovco.toml tuning --corner ss_bcs,ff_wcs --out $(BUILD)/crossings/tuning
+	signoff sim crossings/klovco.toml tuning --corner $(CROSSINGS) --out $(BUILD)/crossings/tuning
 
 # Take the logic through ORFS and time it at the slow and fast corners
 flow:
