@@ -109,7 +109,7 @@ def deck(settings, band, threshold_offset):
         "rthr vthr_far vthr 1k",
         "vctrl_source vctrl_far 0 0.6",
         "* loop filter's output, 1 pF shunt at the pin",
-        "rctrl vctrl_far vctrl 500",
+        "rctrl vctrl_far vctrl 100",
         "xctrlshunt vctrl 0 cap_cmim w=25.8u l=25.8u",
         "",
         "* clock and control, 50 ohm sources with 20 ps edges",

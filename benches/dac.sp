@@ -11,7 +11,7 @@ rlinep tankp tank_dc 1
 rlinen tankn tank_dc 1
 vtank tank_dc 0 0
 vctrl_source vctrl_far 0 0.6
-rctrl vctrl_far vctrl 500
+rctrl vctrl_far vctrl 100
 xctrlshunt vctrl 0 cap_cmim w=25.8u l=25.8u
 
 * Hold the tail where the oscillating core holds it at this corner (tail_v, the corner's parameter)

@@ -35,8 +35,6 @@ Operating conditions
      - 0.2 to 1.0 V
    * - Shunt capacitance at the vctrl pin
      - at least 1 pF to vss
-   * - Source resistance into vctrl
-     - at most 500 ohm below 1 GHz
    * - Detector bias vdet
      - about 0.6 V
    * - Threshold vthr

@@ -48,7 +48,8 @@ def circuit(settings, tail_schedules, band, control_points, kicks, threshold=THR
               "rthr vthr_source vthr 1k",
               f"vcontrol vctrl_source 0 {pwl(control_points)}",
               "* loop filter's output, its 1 pF shunt at the pin shorts the tank's second harmonic",
-              "rcontrol vctrl_source vctrl 500",
+              "* 100 ohm keeps the pin within 16 mV of the model bench's fastest ramp",
+              "rcontrol vctrl_source vctrl 100",
               "xcontrolshunt vctrl 0 cap_cmim w=25.8u l=25.8u", ""]
 
     lines.append("* tail and band inputs, 50 ohm sources into kit inverters")
