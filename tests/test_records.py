@@ -16,6 +16,7 @@ def load(path, name):
 
 
 records = load("model/records.py", "records")
+bands = load("klovco/bands.py", "bands")
 plots = load("doc/plots.py", "plots")
 
 
@@ -40,7 +41,7 @@ def test_summary_takes_the_band_from_the_table():
             for band in records.BANDS for code in records.CODES for control in records.CONTROLS]
     code, lines, notes = records.summarise("tt", parameters, rows)
     assert code == 27
-    assert "corner tt: calibration band 4 covers 11.8 to 12.4 GHz" in lines
+    assert f"corner tt: calibration band {bands.calibration_band('tt')} covers 11.8 to 12.4 GHz" in lines
 
 
 def test_code_trace_drops_bit_skew():
