@@ -604,3 +604,17 @@ Step bench read its final value high
    against a flat 1.3209 mA, and 5.08 ns of settling where the waveform
    stays within 1 % after 3.78 ns. The bench now takes the mean with meas
    between the exact ends of the window.
+
+Control pin lagged the model's ramps
+   With vctrl fed through 500 ohm into a 1 pF shunt at the pin, the pin
+   trailed the model bench's 5 ns ramps by about 80 mV and never came
+   within 40 mV of 1.0 V before the band switched, so the bench stopped at
+   every corner ("0 cycles near 1.0 V"). The benches now feed the pin
+   through 100 ohm, which keeps it within 16 mV of those ramps, and the
+   shunt still shorts the tank's second harmonic.
+
+Calibration band at ss_hot left too little margin
+   On the redesigned core band 4 covers at ss_hot with only 57.9 MHz at its
+   low end, while band 3 covers with 94.7 and 144.0 MHz (tuning bench at
+   the four corners on commit 27ce531). The band table now gives band 3 at
+   ss_hot and band 2 at ff_cold, the bands that cover with the most margin.
