@@ -20,13 +20,13 @@ KICK_AT = 36e-9
 KICK_AMPLITUDE = 4e-6
 
 # Run length, maximum step and relative tolerance
-# Run to 290 ns after enable, 65 ns after done. At tt the final step from 14 to 16 stops the
-# oscillator for 10 ns, done comes 20 ns after that step at 97 % of the final swing, and the swing
-# is within 0.1 % of its end 17 ns after done; the review saw the oscillator back about 10 ns later
-# at ss_cold, and the swing figure takes the last 20 ns. Against 2 ps and reltol 3e-4 the swing moved
-# by under 0.2 %, the code and settling time not at all, in a 280 ns run before done moved.
+# Run to 255 ns after enable, 30 ns after done. With the DAC's servoed gate line no code step stops
+# the oscillator, and the CI run of 167ae98 cut at 265 ns rather than 300 ns gave the same swing
+# within 0.01 %, the same least swing after done, code and settling time, at tt, tt at -20 mV and
+# ss_hot at -20 mV. Against 2 ps and reltol 3e-4 the swing moved by under 0.2 %, the code and
+# settling time not at all, in a 280 ns run before done moved.
 # CALIBRATION_STOP_NS, CALIBRATION_STEP_PS and CALIBRATION_RELTOL override them to compare settings.
-STOP = float(os.environ.get("CALIBRATION_STOP_NS", "300")) * 1e-9
+STOP = float(os.environ.get("CALIBRATION_STOP_NS", "265")) * 1e-9
 STEP = float(os.environ.get("CALIBRATION_STEP_PS", "4")) * 1e-12
 RELTOL = float(os.environ.get("CALIBRATION_RELTOL", "1e-3"))
 
