@@ -6,7 +6,8 @@ Each finding below is a failing case that the review showed, with its fix and
 the bench or run that covers it. A second reading of the plan added the cases
 S1 and S2, a review of the first cut added A1 to A6, and a review of the
 drawn core and the model added B1 to B9. Serious findings come first within
-each review. No limit was eased for any of them.
+each review. No limit was eased for any of them. The band selection error
+budget at the end is written from runs of the redesigned core.
 
 Findings
 --------
@@ -210,9 +211,9 @@ Findings
      - serious
      - Fixed. signoff/klovco.toml gives vco_core its layout key, the
        estimated tank wiring is gone, and every bench of both configurations
-       simulates the extraction, the model bench's fit included. The row
-       that the extraction misses, tuning_low at ss_hot, stands in
-       signoff/pending under its own key with its figure.
+       simulates the extraction, the model bench's fit included. tuning_low
+       at ss_hot, which the first core missed on its extraction, is met by
+       the redesigned core (band 3, 11.704 GHz).
      - every row of the models configuration in the CI run that the README
        names, whose results table gives each figure's view
    * - B2
@@ -241,9 +242,15 @@ Findings
        oscillator gives only at tt. At the slow corners the units run near
        triode and the headroom budget is printed nowhere.
      - serious
-     - Open, for the core's redesign on its extraction. The calibration
-       bench prints the tail's least Vsd over the last 10 ns.
-     - not yet covered
+     - Partly fixed. The DAC benches hold the tail at each corner's
+       oscillating tail voltage (tail_v in signoff/vco_core.toml, from the
+       tuning bench), the units are 1.5 times wider for a lower Vdsat, and
+       the calibration bench prints tail_headroom_v, the units' least Vsd
+       less Vdsat. The budget of 50 mV is missed at ss_hot, where the lossier
+       varactors raise the final code to 21 and leave 40 mV (CI run of
+       167ae98, -20 mV shift).
+     - rows dac_full_scale and dac_carry at the core's tail voltage, the
+       calibration bench's tail_headroom_v
    * - B5
      - The calibration, model and logic benches chose the band from the
        supply, which does not tell the crossings apart and was wrong on the
@@ -259,23 +266,28 @@ Findings
      - Every bench feeds vctrl through 1 kohm with no capacitor, so about
        50 mV of the tank's second harmonic rides on vctrl.
      - minor
-     - Open, for the core's redesign on its extraction.
-     - not yet covered
+     - Fixed. Every bench feeds vctrl through 100 ohm with a 1 pF cap_cmim
+       at the pin, as a loop filter's shunt capacitor would sit, and the
+       datasheet asks for at least 1 pF at the pin.
+     - tuning and model benches
    * - B7
      - The failure notes gave a multi-finger varactor less capacitance than
        its fingers apart, and the core's netlist gave the short varactor
        half a Q of 15 to 24.
      - minor
-     - Fixed. Both now follow the varactor bench, which reads the 8-finger
-       half about 2 fF above its fingers apart and the short half at a Q of
-       8.9 to 11.2.
+     - Fixed. Both follow the varactor bench, which now covers the
+       redesigned core's three varactor lengths and the 0.25 um one finger
+       by finger, as the extraction gives it.
      - varactor bench
    * - B8
      - The detector mismatch limit of 11 mV came from an ending at ss_hot
        that a bench bug caused.
      - minor
-     - Open, to be derived again from the redesigned core's calibrated
-       swing on the extraction.
+     - Derived again. The redesigned core's calibrated swing on the
+       extraction leaves its least room at the window's top edge, and 3
+       sigma there would allow more than 11 mV, so the limit stays at 11 mV
+       rather than being eased. The configuration's comment gives the
+       derivation.
      - row detector_swing_mismatch
    * - B9
      - Each DAC bit switches its units' gates onto the mirror gate, so a
@@ -283,9 +295,81 @@ Findings
        on, the oscillation stops for 10 to 20 ns after done, and a swing
        after an ordinary step is still short when the comparator samples.
      - serious
-     - Open, for the core's redesign. done now rises two cycles after the
-       final code is set, and the calibration bench runs 290 ns past
-       enable and prints the least swing from done to its end. The tuning
-       and model benches change the code only downwards from code 31.
-     - rows typical_swing_after_done and swing_after_done; the DAC step
-       bench is to come
+     - Fixed. The units' gates switch onto a line driven by a 900 uA diode
+       master that a servo holds to the mirror master's current density,
+       and each bit's pull-up turns off through a slow inverter, so an
+       outgoing bit keeps its current until the incoming bit is on. done
+       rises two cycles after the final code is set, and the calibration
+       bench prints the least swing from done to its end.
+     - DAC step bench (row dac_step_settle, 3.1 to 4.0 ns), the servo's
+       peaking (row dac_servo_peaking), rows typical_swing_after_done and
+       swing_after_done
+
+Band selection error budget
+---------------------------
+
+Band search, which is not built yet, will count the tank at code 31 and
+vctrl 0.6 V in one band and jump by counts per band. A band chosen on a
+frequency covers 11.8 to 12.4 GHz if that frequency lies within
+e = (R - 600 MHz - s) / 2 of the right one, where R is the band's range and
+s the band step. The table gives each corner's covering band from the
+tuning bench in the CI run of 167ae98. The count offset is the frequency at
+code 31 and 0.6 V less the middle of the band's range at its final codes,
+and the position is where 0.6 V sits in that range, as a fraction above its
+low end, at the two threshold shifts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - R
+     - s
+     - e
+     - At code 31 and 0.6 V
+     - Count offset
+     - Position of 0.6 V
+   * - tt
+     - 3
+     - 895.9 MHz
+     - 78.4 MHz
+     - 108.8 MHz
+     - 11.972 GHz
+     - -114.7 MHz
+     - 0.274 to 0.316
+   * - ss_hot
+     - 3
+     - 839.4 MHz
+     - 87.9 MHz
+     - 75.8 MHz
+     - 12.036 GHz
+     - -88.0 MHz
+     - 0.328 to 0.360
+   * - ss_cold
+     - 3
+     - 968.5 MHz
+     - 88.8 MHz
+     - 139.9 MHz
+     - 12.081 GHz
+     - -74.1 MHz
+     - 0.360 to 0.392
+   * - ff_cold
+     - 2
+     - 935.2 MHz
+     - 67.5 MHz
+     - 133.9 MHz
+     - 11.942 GHz
+     - -164.8 MHz
+     - 0.227 to 0.252
+
+A target count can take out the offset's mean, but not its spread over the
+corners, 90.7 MHz in all, or 45.4 MHz either way. With one tank cycle of
+quantisation at each end of a 64 ns window (31 MHz in all) and the plan's
+10 MHz for stopping the prescaler, which is not built, the count's error
+comes to 86.4 MHz. The plan starts band search only where e is at least
+that error, so that R - 600 MHz - s is at least twice it. The budget closes at tt, ss_cold
+and ff_cold, but not at ss_hot, where e is 75.8 MHz because R is 839 MHz,
+short of the plan's 850 MHz. The offset's spread follows where 0.6 V sits
+in the range, which moves from 0.23 at ff_cold to 0.39 at ss_cold, so a
+count at a vctrl nearer the middle of that movement, or a wider band at
+ss_hot, is needed before band search can start.

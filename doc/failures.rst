@@ -618,3 +618,35 @@ Calibration band at ss_hot left too little margin
    low end, while band 3 covers with 94.7 and 144.0 MHz (tuning bench at
    the four corners on commit 27ce531). The band table now gives band 3 at
    ss_hot and band 2 at ff_cold, the bands that cover with the most margin.
+
+Budgets the redesign still misses
+---------------------------------
+
+The redesigned core meets every locked row that its CI run judged, but
+some of the plan's budgets stay unmet. The figures come from the tuning
+and calibration benches in the CI run of 167ae98 and, for the crossings,
+from `make crossings` on commit 421d07a.
+
+Band range at ss_hot and two crossings
+   The plan asks for at least 850 MHz in every covering band. Band 3 spans
+   839.4 MHz at ss_hot, band 5 841.2 MHz at ss_bcs and band 2 806.4 MHz at
+   ff_hot, all at the code for the +20 mV shift. The varactor mixes and
+   finger counts in the notes above are the attempts, eight in all, and
+   none widened the range at ss_hot without moving its centre or adding
+   loss.
+
+Tuning gain at the edges of the bank
+   The plan asks for a mean of 1.0 to 1.35 GHz/V and a peak of at most
+   2.3 GHz/V in every band. Band 0 at ss_cold gives a mean of 1.405 and a
+   peak of 2.309 GHz/V, and band 7 at ff_hot a mean of 0.964 GHz/V. The
+   locked rows (0.5 to 1.6 GHz/V and 2.5 GHz/V) hold. The spread of range
+   between the bank's ends and between corners sets both, as the note on
+   the range at a fixed centre explains.
+
+Tail headroom at ss_hot
+   The plan asks for the DAC units' Vsd to exceed Vdsat by 50 mV at the slow
+   corners. At ss_hot with the -20 mV shift the final code is 21 and the
+   calibration bench reads 40 mV. The units' 1.5 times width is the one
+   attempt so far. The lossier 0.25 um varactors raised the code from the
+   first core's 17 to 21 there, so a tank with less loss, or a pair with
+   less Vsg, is where more headroom must come from.
