@@ -4,7 +4,7 @@ klovco datasheet
 klovco is a 12 GHz voltage-controlled oscillator for IHP SG13G2 that sets
 its own swing. A PMOS cross-coupled pair drives two 50 ohm lines shorted at
 their far ends. Inversion-mode PMOS varactors tune it with vctrl, and a
-3-bit band bank moves the whole curve in steps of about 0.1 GHz. After you
+3-bit band bank moves the whole curve in steps of 70 to 90 MHz. After you
 raise en, a state machine searches the 5-bit tail current DAC for the least
 code whose swing a peak detector and a StrongARM comparator find above a
 threshold, and adds one code. Every die then oscillates with a differential
@@ -454,8 +454,8 @@ the slow and fast corners with a 5 % derate.
 Area
 ----
 
-The drawn core, with the pair, the tail DAC and its mirror, the varactors
-and the band bank, measures 6,560 um2 (``make layout``). The routed logic
+The drawn core, with the pair, the tail DAC and its servoed gate line, the
+varactors and the band bank, measures 10,626 um2 (``make layout``). The routed logic
 sits in a 100 um by 100 um die that leaves room for the stock power ring
 (``make flow``). The lines, the peak detector, the comparator, the buffer
 and the bias are not drawn, so the whole IP's area is not known yet.
@@ -469,8 +469,8 @@ Plots
 ``make datasheet-plots`` draws these with ``doc/plots.py`` from the model's
 records at the committed parameters, the model bench's transistor points and
 one calibration run at tt, all on the drawn core's extraction. The plots
-here take the transistor points from the ``make model-parameters`` run that
-wrote the committed files, and the calibration run at tt from the CI run.
+here take the transistor points from the model bench runs that wrote the
+committed files, and the calibration run at tt from the CI run of 167ae98.
 
 .. image:: tuning.png
 
@@ -485,7 +485,7 @@ transistors' swing runs and each corner's calibration code.
 
 .. image:: calibration.png
 
-Calibration from enable at tt on the extraction. The search tries 16, 8,
-12, 14 and 15 and ends at code 16. The margin step from 14 to 16 turns the
-DAC's top bit on, which stops the oscillation for about 10 ns after done
-before it settles at 0.694 V.
+Calibration from enable at tt on the extraction, from the CI run of
+167ae98. The search tries 16, 24, 20, 18 and 17 and ends at code 18, and
+done rises two cycles after the final code, 225.3 ns after enable. No code
+step stops the oscillation, and the swing settles at 0.671 V.

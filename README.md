@@ -95,88 +95,92 @@ mirror master too wide, are judged by its configuration below.
 
 ### Bands on the extraction
 
-Calibration runs in the band that `model/bands.txt` gives for the corner,
-band 4 at every corner. The tuning bench of the CI run judges band 0, band 7,
-that band and its small-signal survey's guess, at the final codes of both
-threshold shifts, and prints the band that covers with the most margin. It
-is band 4 at every corner, though at ss_hot band 4 misses the low end by
-8 MHz and band 5 misses the high end by 10 MHz at its code for the +20 mV
-shift, so no band covers there. The start code is the least code whose
+Calibration runs in the band that `model/bands.txt` gives for the corner.
+The tuning bench judges band 0, band 7, that band and its small-signal
+survey's guess at the final codes of both threshold shifts, and prints the
+band that covers with the most margin. In the CI run that band is the
+table's at every corner. The start code is the least code whose
 small-signal conductance is negative, the band step is small-signal at
-0.6 V, and the final codes, swings and the tail's least Vsd over the last
-10 ns come from the calibration bench at the -20 and +20 mV shifts.
+0.6 V, and the start-up time is how long a run from rest at the trip code
+takes to stay within 5 % of its final swing.
 
-| Corner | Band 4 range | Low, high margin | Largest band step | Start code | Trip code | Final codes | Calibrated swing | Least tail Vsd |
+| Corner | Covering band | Its range | Width | Low, high margin | Largest band step | Start code | Trip code | Start-up at the trip code |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11.764 to 12.461 GHz | 36, 61 MHz | 83 MHz | 9 | 14 | 15 / 17 | 0.642 / 0.743 V | 507 / 490 mV |
-| ss_hot | 11.808 to 12.472 GHz | -8, 72 MHz | 94 MHz | 12 | 16 | 17 / 19 | 0.617 / 0.716 V | 313 / 298 mV |
-| ss_cold | 11.782 to 12.543 GHz | 18, 143 MHz | 94 MHz | 10 | 13 | 15 / 16 | 0.625 / 0.678 V | 327 / 322 mV |
-| ff_cold | 11.728 to 12.429 GHz | 72, 29 MHz | 72 MHz | 8 | 12 | 13 / 15 | 0.602 / 0.708 V | 700 / 685 mV |
+| tt | 3 | 11.639 to 12.535 GHz | 896 MHz | 161, 135 MHz | 78 MHz | 12 | 16 | 9.5 ns |
+| ss_hot | 3 | 11.704 to 12.544 GHz | 839 MHz | 96, 144 MHz | 88 MHz | 16 | 20 | 13.7 ns |
+| ss_cold | 3 | 11.671 to 12.639 GHz | 969 MHz | 129, 239 MHz | 89 MHz | 13 | 16 | CI_SS_COLD_STARTUP |
+| ff_cold | 2 | 11.639 to 12.574 GHz | 935 MHz | 161, 174 MHz | 68 MHz | 9 | 14 | 6.5 ns |
 
-Where the calibration bench took longer than done's 215.3 ns, at tt at the
-nominal threshold and +20 mV, ss_hot at -20 mV and ss_cold at +20 mV, the
-margin step turned the DAC's top bit on, and the oscillation stopped for 10
-to 20 ns after done (review case B9).
+The plan's budgets ask for at least 850 MHz of range, which ss_hot misses,
+and for a mean tuning gain of 1.0 to 1.35 GHz/V with a peak of at most
+2.3 GHz/V in every band, which band 0 at ss_cold misses (1.405 and
+2.309 GHz/V). `doc/failures.rst` keeps the attempts. Each band's frequency
+at 0.6 V, at code 31 and at its final codes, is printed for band search,
+and `doc/design_review.rst` writes its error budget from these runs.
 
-Since then done rises two cycles after the final code is set, as a trial's
-strobe does, at 225 ns after en. In `signoff sim signoff/klovco.toml
-calibration --corner tt --at thr_offset=0` of commit f86610c the step from
-14 to 16 stopped the oscillation for 10 ns before done, done came at
-225.3 ns with the swing at 97 % of its final 0.687 V, and the least swing
-from done to the end of the run was 0.665 V.
+The calibration bench gives the final codes, the calibrated swing and the
+DAC units' least Vsd less Vdsat (tail_headroom_v) at the -20 and +20 mV
+shifts. The plan asks for 50 mV of headroom at the slow corners.
 
-`make survey`, run once on the present core, puts the extraction's
-small-signal resonance 228 to 522 MHz below the schematic's at tt and code
-24, most in band 0. The schematic's devices carry the kit's own layout
-estimate (pre_layout=1) and no extracted wiring.
+| Corner | Final codes | Calibrated swing | Least swing after done | Tail headroom |
+|---|---|---|---|---|
+CAL_TABLE
+
+`make survey` compares the extraction's small-signal resonance with the
+schematic's, band by band, at any corner of both configurations.
 
 ### Crossings
 
 `make crossings` runs each block's shortest bench at three more corners,
 once and outside CI, with `signoff sim` on the configurations in
 `crossings/`. The slow and cold crossing is the sign-off corner ss_cold.
-The runs below were made before the benches moved onto the extraction, on
-the schematic with the extraction's tank wiring as estimated loads, and
-were not made again on the extraction. Every bench that ran met its rows
-there.
+The tuning runs below were made on the redesigned core's extraction at
+commit 421d07a, in the band that `model/bands.txt` gave the crossing.
 
-| Crossing | Corner | Comparator offset, 10 samples | Tuning | Buffer |
-|---|---|---|---|---|
-| fast MOS, hot, low supply | ff_hot, bcs passives, 1.08 V, 85 C | -11.4 / +16.4 mV | not run | 334.4 mV |
-| slow MOS, fast passives | ss_bcs, 1.08 V, 85 C | -12.2 / +17.2 mV | band 4, 11.777 to 12.462 GHz, Kvco mean 0.87 to 0.99 GHz/V, peak 1.68 GHz/V | 308.2 mV |
-| fast MOS, slow passives | ff_wcs, 1.32 V, -20 C | -12.4 / +17.4 mV | band 0, 11.703 to 12.424 GHz, Kvco mean 0.82 to 0.96 GHz/V, peak 1.88 GHz/V | 336.6 mV |
+| Crossing | Corner | Covering band | Its range | Width | Low, high margin | Kvco mean, peak | Trip code |
+|---|---|---|---|---|---|---|---|
+| fast MOS, hot, low supply | ff_hot, bcs passives, 1.08 V, 85 C | 2 | 11.678 to 12.484 GHz | 806 MHz | 122, 84 MHz | 0.964 to 1.106, up to 2.002 GHz/V | 17 |
+| slow MOS, fast passives | ss_bcs, 1.08 V, 85 C | 5 | 11.685 to 12.526 GHz | 841 MHz | 115, 126 MHz | 1.117 to 1.242, up to 1.998 GHz/V | 21 |
+| fast MOS, slow passives | ff_wcs, 1.32 V, -20 C | 1 | 11.641 to 12.571 GHz | 930 MHz | 159, 171 MHz | 1.120 to 1.276, up to 2.233 GHz/V | 13 |
 
-The DAC bench on the extracted core gave a full scale of 2.639 to 2.686 mA
-and a major carry of 0.93 to 1.14 LSB over the three crossings, 10 samples
-each. The DAC and offset crossings ran on the present core and detector.
-The tuning crossings ran with the present buffer's first stage, before the
-second tail dropped from 100 to 85 units, which the tank does not see. The
-first buffer crossing at ff_wcs gave 291.65 mV, which led to that change.
+Every crossing covers with at least 84 MHz and with a band beyond its
+covering band on each side. The ranges at ff_hot and ss_bcs fall short of
+the plan's 850 MHz, and band 7 at ff_hot tunes at a mean of 0.964 GHz/V,
+under the plan's 1.0 GHz/V. The comparator offset, buffer and DAC crossings
+ran on the first core and have not been run again on the redesign.
 
 ### The drawn core
 
 The drawn core (`doc/vco_core_layout.png`, made by `make layout-plot`)
-measures 6,560 um2. `signoff run signoff/vco_core.toml`, run after the CI
-run on the same core, ended SIGNOFF PASS. It found the core DRC clean on the
-kit's deck (antenna and density rules are not run), matched by LVS, met its
-DAC rows on the extraction and caught both planted faults. The DAC rows hold
-the tail 0.45 V below the supply, which the oscillator gives only at tt
-(review case B4). The CI run's rules bench found no LU.b or wide-metal
-spacing violation on the core.
+measures 10,626 um2. `signoff run signoff/vco_core.toml` in the CI run
+found it DRC clean on the kit's deck (antenna and density rules are not
+run), matched by LVS, met its DAC rows on the extraction and caught both
+planted faults. VCO_CORE_RESULT The DAC benches hold the tail where the
+oscillating core holds it at each corner (tail_v in the configuration).
+
+The tail DAC's unit gates switch between vdd and a gate line driven by a
+900 uA diode master, which a servo holds to the 50 uA mirror master's
+current density, so a code step no longer kicks the mirror. Each bit's
+pull-up turns off through a slow inverter, so an outgoing bit keeps its
+current until the incoming bit's gates are on the line.
+
+| DAC row | Limit | Result on the extraction |
+|---|---|---|
+DAC_TABLE
 
 Dropping rfmode=1 from the six band-switch pull-ups, which the extraction
 gives it because they share the switches' gate nets, saved 4 % of a 14 ns
-run's CPU time at tt and moved its frequency by 8 MHz and its swing by 1.2 %,
-so they keep it.
+run's CPU time at tt on the first core and moved its frequency by 8 MHz and
+its swing by 1.2 %, so they keep it.
 
-The varactor bench prints each varactor half's C and Q at 12 GHz for vctrl
-from 0.2 to 1.0 V. Run once with `signoff sim` at tt, the short half
-(26 um, 0.15 um) gives 29.0 to 47.2 fF with Q of 8.9 to 11.2, and the long
-half (18 um, 0.18 um) 22.0 to 42.3 fF with Q of 6.2 to 10.6.
+The varactor bench prints each varactor's C and Q at 12 GHz for vctrl from
+0.2 to 1.0 V. Run with `signoff sim` at tt, the 0.25 um varactor, which
+carries most of the swing, gives a Q of 3.0 to 6.2 as one device and 4.2 to
+22.5 finger by finger, as the extraction draws it.
 
 ### Simulation cost
 
-Every figure above comes from the drawn core's extraction, whose 86 rfmode=1
+Every figure above comes from the drawn core's extraction, whose 84 rfmode=1
 fingers signoff simulates one by one. The benches are sized for that cost
 from the measurements below, each at tt on the extraction, one ngspice run
 on one thread.
@@ -207,49 +211,12 @@ Each bench's check against the tighter setting:
 | buffer | ss_hot against a 2 ps run | output swing within 0.15 % |
 | trip | one sample's trials at tt against 2 ps, 1e-4 | detector margin within 0.5 mV |
 
-The calibration run's length follows the design. Where the margin step turns
-on the DAC's top bit, the oscillation stops after done and swings fully
-again about 240 ns after enable (review case B9), so the run ends 280 ns
-after enable, whose last 20 ns give the same swing within 0.01 % as a run
-10 ns longer.
-
-### CI time
-
-The landing check of commit 1fbf014, a whole `.ci/run` in a fresh clone,
-passed in 88.5 minutes (5310 s) on 8 cores. Its output is not kept, so its
-CPU minutes and figures are not on record, and the table below comes from
-the CI run of d11891e. That run took 93 minutes on 8 cores and 670 CPU minutes, the user and
-system time of `.ci/run`, before it stopped after `signoff run` on the whole
-circuit. The specification's rows took 86 minutes of it and the planted
-faults 7. The core's configuration, which did not run there, took
-under 2 minutes alone after it. The plan's budget is 75 minutes and 500
-CPU minutes with no simulation over 30 CPU minutes, and this CI misses all
-three.
-
-| Bench | Before, CPU minutes on the extraction | CI run, CPU minutes | What changed |
-|---|---|---|---|
-| calibration, 9 runs | about 210, to 310 ns at reltol 3e-4 (the bench itself ran to 410 ns, 44 a run) | 251, 22.8 to 31.3 a run | to 280 ns after enable, 4 ps, reltol 1e-3 |
-| tuning, 4 corners | about 300, 75 to 81 a corner | 178, 39 to 52 a corner | no retries, trims stepped from each band's start code, 24 ns ramps from a code-31 start, 4 ps, reltol 1e-3 |
-| model, 4 corners | 53 at tt, where it stopped | 67, 10 to 17 a corner | codes from the start code, four bands ramped in one run, 4 ps, reltol 1e-3 |
-| model, band-bit fault at 2 corners | about 80 | about 25 | as above |
-| buffer, 2 corners | 41 | 18 | band and control from the small-signal survey, 4 ps, reltol 1e-3 |
-| offset, 30 samples | | about 79 | since the CI run, the idle core is replaced by its mirror master, about half a CPU minute a sample |
-| trip, 3 samples | over 12 a sample, stopped by its limit | about 18 | 4 ps, reltol 1e-3 |
-| detector, 60 samples | | about 29 | none |
-| noise | stopped | about 10 | active devices found by their tail terminal, 4 ps, reltol 1e-3 |
-
-The CPU minutes are those that the benches print, or the wall time of each
-deck's one-thread runs, on a machine that ran eight or more simulations at
-once, where a run takes about 1.5 times its CPU time alone. The calibration
-and tuning benches hold CI's length. A calibration run cannot end before the
-oscillator is back from the top-bit kick after done (review case B9), and
-two of the nine passed 30 CPU minutes under that load. The tuning bench
-judges four bands at two codes each at two corners, since the survey's guess
-differs from the calibration band there. CI stays near 90 minutes, over the plan's 75 but
-under the 100 that the cost table allows, until the DAC's redesign lets the
-calibration run end sooner.
-
-The items that stay open are listed in `signoff/pending`, which CI prints.
+The calibration run's length follows the design. With the servoed DAC no
+code step stops the oscillator, so the run ends 30 ns after done, 255 ns
+after enable. Cut at that time, the CI run's 290 ns runs at tt, tt at
+-20 mV and ss_hot at -20 mV give the same swing within 0.01 % and the same
+least swing after done, code and settling time. The cut was checked on
+those waveforms and has not yet run as a whole bench.
 
 ## Running it
 
@@ -347,7 +314,7 @@ benches include it.
 
 | Block | Cell | Contents |
 |---|---|---|
-| Core | `vco_core` | PMOS pair, 5-bit PMOS tail DAC with its mirror, varactor banks, 3-bit band bank with NMOS switches |
+| Core | `vco_core` | PMOS pair, 5-bit PMOS tail DAC on a servoed gate line, varactors of three lengths, 3-bit band bank with NMOS switches |
 | Line | `tline` | 50 ohm lumped ladder, 12 sections, 12.1 ps, Q of 12 at 12 GHz, far end shorted |
 | Peak detector | `peak_detector` | two AC-coupled NMOS followers on one hold node, and an exact replica with its gates at vthr |
 | Comparator | `comparator` | PMOS-input StrongARM latch with an SR latch, clocked by clk |
