@@ -130,15 +130,15 @@ Results
 
 Every row below comes from the drawn core's extraction, with the other
 blocks as schematics. The rows of the whole circuit come from the
-fresh-clone CI run of commit d11891e that the README names, and the DAC rows
-and the comparator offset from ``signoff run`` and ``signoff sim`` of the
-present benches after it, as the README explains. The typical column is tt,
-and minimum and maximum span the corners that the row names: tt, ss_hot
-(1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with
-the kit's worst-case passives at the slow corners and best-case passives at
-the fast one. Every frequency is corrected for the phase error of
-trapezoidal integration. At ss_hot no band covers 11.8 to 12.4 GHz, which
-the core's redesign is to mend.
+fresh-clone CI run of commit 167ae98 that the README names, in which the
+calibration run at tt with the +20 mV shift ran past its time limit, and
+the DAC rows from ``signoff run signoff/vco_core.toml`` of commit 684af2e.
+The typical column is tt, and minimum and maximum span the corners that the
+row names: tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold
+(1.32 V, -20 C), with the kit's worst-case passives at the slow corners and
+best-case passives at the fast one. Every frequency is corrected for the
+phase error of trapezoidal integration. The trip code's mismatch row did not
+report in that run.
 
 .. list-table::
    :header-rows: 1
@@ -152,74 +152,80 @@ the core's redesign is to mend.
      - Note
    * - Lowest frequency of the covering band, vctrl 0.2 to 1.0 V (tuning_low)
      - at most 11.8 GHz
-     - 11.728
-     - 11.764
-     - 11.808
-     - open at ss_hot
+     - 11.639
+     - 11.639
+     - 11.704
+     -
    * - Highest frequency of the covering band (tuning_high)
      - at least 12.4 GHz
-     - 12.429
-     - 12.461
-     - 12.543
+     - 12.535
+     - 12.535
+     - 12.639
      -
-   * - Mean tuning gain, bands 0, 7, the calibration band and the survey's guess (kvco_mean)
+   * - Mean tuning gain, bands 0, 7 and the calibration band (kvco_mean)
      - 0.5 to 1.6 GHz/V
-     - 0.850
-     - 0.897 to 0.996
-     - 1.121
+     - 1.073
+     - 1.123 to 1.266
+     - 1.405
      -
    * - Largest tuning gain (kvco_peak)
      - at most 2.5 GHz/V
-     - 1.509
-     - 1.652 to 1.834
-     - 1.921
+     - 1.716
+     - 1.815 to 2.051
+     - 2.309
      -
    * - Swing after calibration, nominal threshold (typical_swing)
      - 0.4 to 0.8 V
      -
-     - 0.694
+     - 0.671
      -
      - tt only
    * - Swing after calibration, threshold moved 20 mV either way (calibrated_swing)
      - 0.4 to 0.8 V
-     - 0.602
-     - 0.642 to 0.743
-     - 0.743
-     -
+     - 0.584
+     - 0.617
+     - 0.728
+     - no value at tt +20 mV
+   * - Least swing from done to the end of the run (swing_after_done, own row)
+     - 0.4 to 0.8 V
+     - 0.582
+     - 0.614
+     - 0.725
+     - no value at tt +20 mV
    * - Time from enable to a swing that stays in the window (calibration_time)
      - at most 400 ns
-     - 215.3
-     - 215.3 to 226.3
-     - 237.2
+     - 225.27
+     - 225.29
+     - 225.32
      -
    * - Comparator offset at vthr, mean and 3 sigma of 30 samples (comparator_offset)
      - within 20 mV
      - -11.8
      -
      - +15.2
-     - tt only, signoff sim after the CI run
+     - tt only
    * - Supply power after calibration (power)
      - at most 17 mW
      -
-     - 9.54
+     - 11.07
      -
      - tt only
    * - Buffer output at 12.4 GHz into 50 fF a side (buffer_swing)
      - at least 300 mV
-     - 304.5
+     - 345.7
      -
-     - 352.4
+     - 392.1
      - ss_hot and ss_cold
    * - Model frequency error against the transistors (model_agreement)
      - at most 1 %
-     - 0.365
-     - 0.440
-     - 0.462
+     - 0.359
+     - 0.519
+     - 0.644
      - model against the extraction
    * - Phase noise at 1 MHz, Leeson estimate from .noise (phase_noise, stretch)
      - at most -100 dBc/Hz
      -
-     - -103.65
+     - -103.26
      -
      - tt only
    * - Committed model parameters against a fresh fit (parameter_drift, own row)
@@ -234,29 +240,35 @@ the core's redesign is to mend.
      - 2.29
      -
      - tt and ss_hot
-   * - Trip code, 3 samples (trip_code_mismatch, own row)
-     - 10 to 29
-     - 14
-     -
-     - 15
-     - tt only
    * - Largest band step (band_step, own row)
      - at most 230 MHz
-     -
-     - 77.3
-     - 89.1
-     - model, tt and ss_cold
+     - 77.9
+     - 81.6
+     - 97.4
+     - model
    * - Tail DAC's major carry, 30 samples (dac_carry, own row)
      - 0.5 to 1.5 LSB
-     - 0.94
+     - 0.83
      -
      - 1.16
      - tt only
    * - Tail DAC's full scale (dac_full_scale, own row)
      - 2.5 to 3.1 mA
-     - 2.611
-     - 2.647
-     - 2.660
+     - 2.529
+     - 2.779
+     - 2.946
+     -
+   * - Tail current settled within 1 % after 15 to 16 and back (dac_step_settle, own row)
+     - at most 5 ns
+     - 3.08
+     - 3.08
+     - 4.04
+     -
+   * - Peaking of the tail current's response to iref (dac_servo_peaking, own row)
+     - at most 2.3 dB
+     - 0.11
+     - 0.35
+     - 0.68
      -
 
 The calibration logic's rows are met too, and its section below gives them.
@@ -308,7 +320,7 @@ error of trapezoidal integration. The bench also prints the detector's
 threshold as a swing, which the logic bench uses, and how far the committed
 parameter file lies from its fresh fit.
 
-.. list-table:: The model bench's fits on the extraction in the CI run, which ``model/parameters/`` holds
+.. list-table:: The model bench's fits on the extraction in the CI run of 167ae98, which ``model/parameters/`` holds
    :header-rows: 1
 
    * - Figure
@@ -317,71 +329,71 @@ parameter file lies from its fresh fit.
      - ss_cold
      - ff_cold
    * - Largest error of the fit, %
+     - 0.12
      - 0.14
-     - 0.14
-     - 0.24
-     - 0.14
+     - 0.17
+     - 0.10
    * - Largest swing error of the fit, mV
-     - 7.2
-     - 0.4
-     - 3.4
-     - 13.6
+     - 0.6
+     - 0.2
+     - 1.0
+     - 6.4
    * - Fixed load per node, fF
-     - 164.6
-     - 163.0
-     - 162.1
-     - 165.8
+     - 160.8
+     - 158.4
+     - 157.8
+     - 162.0
    * - Band bits 0, 1, 2, fF
-     - 3.1, 6.8, 13.5
-     - 3.4, 7.6, 15.1
-     - 3.6, 7.7, 15.4
-     - 2.6, 5.8, 11.7
+     - 3.9, 7.6, 13.8
+     - 4.2, 8.4, 15.3
+     - 4.5, 8.4, 15.9
+     - 3.1, 7.0, 12.0
    * - Varactor span per node, fF
-     - 37.6
-     - 36.1
-     - 38.2
-     - 39.1
+     - 50.7
+     - 48.7
+     - 51.6
+     - 53.0
    * - Varactor curve's middle and width, V
-     - 0.465, 0.088
-     - 0.481, 0.111
-     - 0.531, 0.098
-     - 0.439, 0.074
+     - 0.466, 0.118
+     - 0.479, 0.144
+     - 0.523, 0.123
+     - 0.437, 0.105
    * - Tail current a code, uA
-     - 81.9
-     - 70.9
-     - 70.2
-     - 87.2
+     - 85.2
+     - 74.2
+     - 72.6
+     - 90.9
    * - Start code
-     - 9
      - 12
-     - 10
-     - 8
+     - 16
+     - 13
+     - 9
    * - Detector threshold as swing, V
-     - 0.584
-     - 0.613
-     - 0.551
-     - 0.576
+     - 0.562
+     - 0.603
+     - 0.513
+     - 0.566
    * - Swing per volt of vthr
-     - 2.68
-     - 2.72
-     - 2.48
-     - 2.83
+     - 2.75
+     - 2.67
+     - 2.18
+     - 2.65
    * - Calibration code
-     - 15
      - 18
+     - 22
+     - 17
      - 15
-     - 14
 
 The pair's knee, cubic term, the tank's resistance and the supply limit are
 fitted as well. They describe the swing's shape and start-up, not the
 devices, and the parameter files give them.
 
 ``make model-records`` runs the model over every band, code and control
-voltage at each corner. With the committed parameters it finds bands 4 and
-5 covering 11.8 to 12.4 GHz at tt and ss_cold, bands 3 to 5 at ff_cold and
-band 5 alone at ss_hot, each at its corner's calibration code. Over the
-codes whose swing lies in the window, the code moves a band's frequency by
-up to 130 MHz.
+voltage at each corner. With the committed parameters it finds bands 1 to
+5 covering 11.8 to 12.4 GHz at tt, 2 to 5 at ss_hot, 2 to 6 at ss_cold and
+0 to 5 at ff_cold, each at its corner's calibration code. Over the codes
+whose swing lies in the window, the code moves a band's frequency by up to
+163 MHz.
 
 Calibration logic
 -----------------

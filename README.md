@@ -37,61 +37,55 @@ pair, varactors, band switches and their pull-ups, detector followers and the
 buffer's first pair. Every frequency is corrected for the phase error of
 trapezoidal integration (see the simulation cost below).
 
-The figures below come from the fresh-clone `.ci/run` of commit d11891e,
-called the CI run here. It failed. One of the offset bench's 30 samples ran
-past its time limit, since that bench still held the whole drawn core at
-rest, and at ss_cold the band-bit fault's model bench stopped ("only 4 swing
-runs settled") instead of failing band_step, which counts as no catch. So
-`signoff run` ended SIGNOFF FAIL on the whole circuit, and make did not go
-on to `signoff/vco_core.toml`. Every other row gave its figure. The commits
-after it mend both. The offset bench stands a copy of the mirror master in
-for the idle core, and `signoff sim` of it at tt gave the offset figure
-below. The model bench fits the swing on four settled runs rather than five,
-which no sign-off corner of the present circuit needs. The core's
-configuration ran once with `signoff run` after the CI run. No whole
-fresh-clone CI run of the head has been made. Apart from tuning_low at
-ss_hot, which stands in `signoff/pending` under its own key, every row
-below was met. Band selection inside the calibration search is not built
-and stays open in `signoff/pending` too.
+The figures below come from the fresh-clone `.ci/run` of commit 167ae98,
+called the CI run here, on the redesigned core (three varactor lengths, a
+rebalanced band bank and a servoed DAC gate line). It failed. The
+calibration run at tt with the +20 mV shift ran past the bench's 60-minute
+limit, on a machine that also ran the crossings' tuning, 13 runs on 8
+cores, so calibrated_swing and calibration_time have no value for that
+run. The commits after it end each calibration run 30 ns after done, which
+the waveforms of the CI run show gives the same figures, and give the bench
+90 minutes. The trip bench and the planted faults had not reported when these documents were written, and make does not go on to the core's configuration after a failed run. No whole fresh-clone CI run of the head has been
+made. Band selection inside the calibration search is not built and stays
+open in `signoff/pending`.
 
 | Row | Limit | Result | Corner of the worst | Status |
 |---|---|---|---|---|
-| tuning_low | at most 11.8 GHz | 11.728 to 11.808 GHz | ss_hot | open at ss_hot, met elsewhere |
-| tuning_high | at least 12.4 GHz | 12.429 to 12.543 GHz | ff_cold | met |
-| kvco_mean | 0.5 to 1.6 GHz/V | 0.850 to 1.121 GHz/V | ss_hot | met |
-| kvco_peak | at most 2.5 GHz/V | 1.509 to 1.921 GHz/V | ss_cold | met |
-| typical_swing | 0.4 to 0.8 V | 0.694 V, code 16 | tt | met |
-| calibrated_swing | 0.4 to 0.8 V | 0.602 to 0.743 V, 8 runs | tt at +20 mV | met |
-| calibration_time | at most 400 ns | 215.3 to 237.2 ns, 8 runs | ss_hot at -20 mV | met |
-| comparator_offset | within 20 mV | -11.8 to +15.2 mV, mean and 3 sigma of 30 samples | tt, the one corner run | met, `signoff sim` after the CI run |
-| power | at most 17 mW | 9.54 mW | tt | met |
-| buffer_swing | at least 300 mV | 304.5 to 352.4 mV | ss_hot | met |
-| model_agreement | at most 1 % | 0.365 to 0.462 % | ss_hot | met, model against the extraction |
-| phase_noise (stretch) | at most -100 dBc/Hz | -103.65 dBc/Hz, Leeson estimate from .noise | tt | met |
-| logic_failures | none | 0 of 268 checks | | met, Icarus |
-| logic_checks | at least 1 | 268 | | met, Icarus |
+| tuning_low | at most 11.8 GHz | 11.639 to 11.704 GHz | ss_hot | met |
+| tuning_high | at least 12.4 GHz | 12.535 to 12.639 GHz | tt | met |
+| kvco_mean | 0.5 to 1.6 GHz/V | 1.073 to 1.405 GHz/V | ss_cold | met |
+| kvco_peak | at most 2.5 GHz/V | 1.716 to 2.309 GHz/V | ss_cold | met |
+| typical_swing | 0.4 to 0.8 V | 0.671 V, code 18 | tt | met |
+| calibrated_swing | 0.4 to 0.8 V | 0.584 to 0.728 V, 7 of 8 runs | ss_cold at -20 mV | met in 7 runs, no value at tt +20 mV (time-out) |
+| calibration_time | at most 400 ns | 225.27 to 225.32 ns, 7 of 8 runs | | met in 7 runs, no value at tt +20 mV (time-out) |
+| typical_swing_after_done (own row) | 0.4 to 0.8 V | 0.669 V | tt | met |
+| swing_after_done (own row) | 0.4 to 0.8 V | 0.582 to 0.725 V, 7 of 8 runs | ss_cold at -20 mV | met in 7 runs, no value at tt +20 mV (time-out) |
+| comparator_offset | within 20 mV | -11.8 to +15.2 mV, mean and 3 sigma of 30 samples | tt, the one corner run | met |
+| power | at most 17 mW | 11.07 mW | tt | met |
+| buffer_swing | at least 300 mV | 345.7 to 392.1 mV | ss_hot | met |
+| model_agreement | at most 1 % | 0.359 to 0.644 % | ss_cold | met, model against the extraction |
+| phase_noise (stretch) | at most -100 dBc/Hz | -103.26 dBc/Hz, Leeson estimate from .noise | tt | met |
+| logic_failures | none | 0 of 317 checks | | met, Icarus |
+| logic_checks | at least 1 | 317 | | met, Icarus |
 | reset_unknowns | none | 0 | | met, Icarus |
 | flow_violations | none | 0 | | met, routed logic |
-| setup_slack | at least 0 ns | 6.70 ns slow, 7.36 ns fast | slow | met, routed logic |
-| hold_slack | at least 0 ns | 0.30 ns slow, 0.10 ns fast | fast | met, routed logic |
+| setup_slack | at least 0 ns | 6.42 ns slow, 7.24 ns fast | slow | met, routed logic |
+| hold_slack | at least 0 ns | 0.37 ns slow, 0.12 ns fast | fast | met, routed logic |
 | latchup_ties | none | 0 | | met, drawn core |
 | wide_metal_spacing | none | 0 | | met, drawn core |
 | parameter_drift (own row) | at most 0.1 % | 0 % at every corner | | met, model against the committed files |
 | detector_swing_mismatch (own row) | sigma at most 11 mV | 1.93 to 2.29 mV, sigma of 30 samples at tt and ss_hot | | met |
-| trip_code_mismatch (own row) | 10 to 29 | 14 to 15, 3 samples | tt | met |
-| band_step (own row) | at most 230 MHz | 77.3 to 89.1 MHz at tt and ss_cold | | met, model |
-| dac_carry (own row) | 0.5 to 1.5 LSB | 0.94 to 1.16 LSB, 30 samples | tt | met |
-| dac_full_scale (own row) | 2.5 to 3.1 mA | 2.611 to 2.660 mA | | met |
+| trip_code_mismatch (own row) | 10 to 29 | not reached when written | tt | not measured on the redesigned core |
+| band_step (own row) | at most 230 MHz | 77.9 to 97.4 MHz | ss_cold | met, model |
+| dac_carry (own row) | 0.5 to 1.5 LSB | 0.83 to 1.16 LSB, 30 samples | tt | met |
+| dac_full_scale (own row) | 2.5 to 3.1 mA | 2.529 to 2.946 mA | ss_hot | met |
+| dac_step_settle (own row) | at most 5 ns | 3.08 to 4.04 ns, 15 to 16 and back | ss_hot | met |
+| dac_servo_peaking (own row) | at most 2.3 dB | 0.11 to 0.68 dB | ff_cold | met |
 
 Every transistor figure is on the extracted core. The DAC rows come from
-`signoff run signoff/vco_core.toml` after the CI run, the others from the
-CI run's `signoff run signoff/klovco.toml`. In the CI run the margin step
-added twice was caught by logic_failures (38 failures). Band bit 2's
-capacitors doubled gave band_step 439.5 MHz and parameter_drift 59.6 % at
-tt, but the bench stopped at ss_cold, as said above. After the mend, the
-model bench on a patched copy at ss_cold read band_step 500.4 MHz and
-parameter_drift 214 % (`signoff sim`). The core's own faults, a DAC unit strapped to the wrong bit and a
-mirror master too wide, are judged by its configuration below.
+`signoff run signoff/vco_core.toml` of commit 684af2e, which ended SIGNOFF
+PASS, since make stopped after the CI run's failed `signoff run
+signoff/klovco.toml`, which gave the others. The core's two planted faults, a DAC unit strapped to the wrong bit and a mirror master too wide, were caught there. The whole circuit's faults, band bit 2's capacitors doubled and the margin step added twice, had not reported.
 
 ### Bands on the extraction
 
@@ -108,7 +102,7 @@ takes to stay within 5 % of its final swing.
 |---|---|---|---|---|---|---|---|---|
 | tt | 3 | 11.639 to 12.535 GHz | 896 MHz | 161, 135 MHz | 78 MHz | 12 | 16 | 9.5 ns |
 | ss_hot | 3 | 11.704 to 12.544 GHz | 839 MHz | 96, 144 MHz | 88 MHz | 16 | 20 | 13.7 ns |
-| ss_cold | 3 | 11.671 to 12.639 GHz | 969 MHz | 129, 239 MHz | 89 MHz | 13 | 16 | CI_SS_COLD_STARTUP |
+| ss_cold | 3 | 11.671 to 12.639 GHz | 969 MHz | 129, 239 MHz | 89 MHz | 13 | 16 | 13.3 ns |
 | ff_cold | 2 | 11.639 to 12.574 GHz | 935 MHz | 161, 174 MHz | 68 MHz | 9 | 14 | 6.5 ns |
 
 The plan's budgets ask for at least 850 MHz of range, which ss_hot misses,
@@ -124,7 +118,14 @@ shifts. The plan asks for 50 mV of headroom at the slow corners.
 
 | Corner | Final codes | Calibrated swing | Least swing after done | Tail headroom |
 |---|---|---|---|---|
-CAL_TABLE
+| tt | 17 / not reached | 0.617 V / not reached | 0.614 V / not reached | 274 mV / not reached |
+| ss_hot | 21 / 23 | 0.629 / 0.722 V | 0.626 / 0.719 V | 40 / 26 mV |
+| ss_cold | 17 / 19 | 0.584 / 0.685 V | 0.582 / 0.684 V | 118 / 109 mV |
+| ff_cold | 15 / 17 | 0.627 / 0.728 V | 0.625 / 0.725 V | 490 / 475 mV |
+
+The +20 mV run at tt is the one that ran past its time limit. At ss_hot the
+final codes of 21 and 23 leave the units 40 and 26 mV of headroom, under
+the plan's 50 mV.
 
 `make survey` compares the extraction's small-signal resonance with the
 schematic's, band by band, at any corner of both configurations.
@@ -152,10 +153,9 @@ ran on the first core and have not been run again on the redesign.
 ### The drawn core
 
 The drawn core (`doc/vco_core_layout.png`, made by `make layout-plot`)
-measures 10,626 um2. `signoff run signoff/vco_core.toml` in the CI run
-found it DRC clean on the kit's deck (antenna and density rules are not
+measures 10,626 um2. `signoff run signoff/vco_core.toml` found it DRC clean on the kit's deck (antenna and density rules are not
 run), matched by LVS, met its DAC rows on the extraction and caught both
-planted faults. VCO_CORE_RESULT The DAC benches hold the tail where the
+planted faults (`signoff run` of commit 684af2e, as the CI run stopped before it). The DAC benches hold the tail where the
 oscillating core holds it at each corner (tail_v in the configuration).
 
 The tail DAC's unit gates switch between vdd and a gate line driven by a
@@ -166,7 +166,10 @@ current until the incoming bit's gates are on the line.
 
 | DAC row | Limit | Result on the extraction |
 |---|---|---|
-DAC_TABLE
+| dac_full_scale | 2.5 to 3.1 mA | 2.779 mA at tt, 2.529 at ss_hot, 2.541 at ss_cold, 2.946 at ff_cold |
+| dac_carry | 0.5 to 1.5 LSB | 0.83 to 1.16 LSB over 30 samples at tt |
+| dac_step_settle | at most 5 ns | 3.08 at tt, 4.04 at ss_hot, 3.77 at ss_cold, 3.55 ns at ff_cold |
+| dac_servo_peaking | at most 2.3 dB | 0.35 at tt, 0.11 at ss_hot, 0.12 at ss_cold, 0.68 dB at ff_cold |
 
 Dropping rfmode=1 from the six band-switch pull-ups, which the extraction
 gives it because they share the switches' gate nets, saved 4 % of a 14 ns
@@ -217,6 +220,34 @@ after enable. Cut at that time, the CI run's 290 ns runs at tt, tt at
 -20 mV and ss_hot at -20 mV give the same swing within 0.01 % and the same
 least swing after done, code and settling time. The cut was checked on
 those waveforms and has not yet run as a whole bench.
+
+### CI time
+
+The landing check of commit 1fbf014, the first core on its extraction,
+passed in 88.5 minutes (5310 s) on 8 cores. The CI run of 167ae98 had run
+for 112 minutes when these documents were written and had not finished,
+on a machine that also ran the crossings' tuning for its first hour. Its
+benches printed these CPU minutes:
+
+| Bench | CI run of d11891e, first core | CI run of 167ae98, redesigned core |
+|---|---|---|
+| calibration, 9 runs | 251, 22.8 to 31.3 a run | 29.7 to 47.7 a run in the 8 that finished, to 290 ns after enable |
+| tuning, 4 corners | 178, 39 to 52 a corner | 211, 46.7 to 57.3 a corner |
+| model, 4 corners | 67 | 85, 17.5 to 23.9 a corner |
+| buffer, 2 corners | 18 | 24 |
+| noise | about 10 | 20 |
+
+The redesigned core costs more a run. Its extraction carries the servoed
+gate line and the longer varactors, and its final codes sit two to five
+codes higher, with more swing. The calibration bench now ends 30 ns after
+done, about 12 % shorter than in the CI run, and the tuning bench judges
+three bands at every corner now that the band table gives the survey's
+guess. The plan's budget of 500 CPU minutes with no simulation over 30 CPU
+minutes is missed, and the landing check is expected to take about 100 of
+its 120 minutes. That is an estimate from the CPU minutes above, not a
+measurement.
+
+The items that stay open are listed in `signoff/pending`, which CI prints.
 
 ## Running it
 
