@@ -159,8 +159,8 @@ Findings
        and the survey's likeliest covering band at both threshold shifts,
        and judges each band's coverage, Kvco and swing at its own final
        codes. The calibration bench runs in each corner's band from
-       model/bands.txt, band 4 at every corner on the extraction, which
-       covers except at ss_hot, where no band does (tuning_low open).
+       model/bands.txt, the band that covers with the most margin on the
+       redesigned core's extraction (band 3, and band 2 at ff_cold).
      - tuning bench at every corner, rows tuning_low, tuning_high, kvco_mean
        and kvco_peak, and row calibrated_swing
    * - A3
