@@ -469,9 +469,8 @@ Trapezoidal integration hid a short band
    11.9710 to 11.9717 GHz. The measures now correct every frequency this
    way (tests/test_measure.py). With the bias gone, band 4 at ss_hot starts
    at 11.808 GHz, 8 MHz above the range, and band 5 stops at 12.390 GHz at
-   its code for the +20 mV shift, so no band covers there. The core's
-   redesign for margin on its extraction is to close it, and tuning_low
-   stays open at ss_hot until then.
+   its code for the +20 mV shift, so no band covered there on the first
+   core. The redesigned core covers there in band 3 from 11.704 GHz.
 
 A top-bit step stops the tank
    Turning the tail DAC's bit 4 on kicks the mirror gate, and the tail node
