@@ -45,7 +45,7 @@ limit, on a machine that also ran the crossings' tuning, 13 runs on 8
 cores, so calibrated_swing and calibration_time have no value for that
 run. The commits after it end each calibration run 30 ns after done, which
 the waveforms of the CI run show gives the same figures, and give the bench
-90 minutes. The trip bench and the planted faults had not reported when these documents were written, and make does not go on to the core's configuration after a failed run. No whole fresh-clone CI run of the head has been
+90 minutes. Its `signoff run signoff/klovco.toml` ended with 22 of 25 rows met and those three without a value. The planted faults had not reported when these documents were written, and make does not go on to the core's configuration after a failed run. No whole fresh-clone CI run of the head has been
 made. Band selection inside the calibration search is not built and stays
 open in `signoff/pending`.
 
@@ -75,7 +75,7 @@ open in `signoff/pending`.
 | wide_metal_spacing | none | 0 | | met, drawn core |
 | parameter_drift (own row) | at most 0.1 % | 0 % at every corner | | met, model against the committed files |
 | detector_swing_mismatch (own row) | sigma at most 11 mV | 1.93 to 2.29 mV, sigma of 30 samples at tt and ss_hot | | met |
-| trip_code_mismatch (own row) | 10 to 29 | not reached when written | tt | not measured on the redesigned core |
+| trip_code_mismatch (own row) | 10 to 29 | 16 to 17, 3 samples | tt | met |
 | band_step (own row) | at most 230 MHz | 77.9 to 97.4 MHz | ss_cold | met, model |
 | dac_carry (own row) | 0.5 to 1.5 LSB | 0.83 to 1.16 LSB, 30 samples | tt | met |
 | dac_full_scale (own row) | 2.5 to 3.1 mA | 2.529 to 2.946 mA | ss_hot | met |
