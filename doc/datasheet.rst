@@ -137,8 +137,8 @@ The typical column is tt, and minimum and maximum span the corners that the
 row names: tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold
 (1.32 V, -20 C), with the kit's worst-case passives at the slow corners and
 best-case passives at the fast one. Every frequency is corrected for the
-phase error of trapezoidal integration. The trip code's mismatch row did not
-report in that run.
+phase error of trapezoidal integration. The trip code's mismatch row gave
+16 to 17 over 3 samples at tt.
 
 .. list-table::
    :header-rows: 1
