@@ -45,7 +45,7 @@ limit, on a machine that also ran the crossings' tuning, 13 runs on 8
 cores, so calibrated_swing and calibration_time have no value for that
 run. The commits after it end each calibration run 30 ns after done, which
 the waveforms of the CI run show gives the same figures, and give the bench
-90 minutes. Its `signoff run signoff/klovco.toml` ended with 22 of 25 rows met and those three without a value. `make` does not go on to the core's configuration after a failed run. No whole fresh-clone CI run of the head has been
+90 minutes. The CI run's `signoff run signoff/klovco.toml` ended with 22 of 25 rows met and those three without a value. `make` does not go on to the core's configuration after a failed run. No whole fresh-clone CI run of the head has been
 made. Band selection inside the calibration search is not built and stays
 open in `signoff/pending`.
 
