@@ -649,3 +649,19 @@ Tail headroom at ss_hot
    attempt so far. The lossier 0.25 um varactors raised the code from the
    first core's 17 to 21 there, so a tank with less loss, or a pair with
    less Vsg, is where more headroom must come from.
+
+Calibration run past its time limit
+   In the CI run of 167ae98 the calibration run at tt with the +20 mV shift
+   was stopped at the bench's 60-minute limit, while the crossings' tuning
+   ran on the same machine, 13 simulations on 8 cores. The redesigned core
+   costs 29.7 to 47.7 CPU minutes a run to 290 ns after enable, against 23
+   to 31 on the first core, since its extraction is larger and its final
+   codes higher. The run now ends 30 ns after done, which the CI run's
+   waveforms show gives the same figures, and the bench has 90 minutes.
+
+DAC benches held the tail at the first core's voltage
+   The tail voltages first written for the DAC benches came from the first
+   core's Vsd (0.775 V at ss_hot). The redesigned core holds the tail at
+   0.83 V at ss_hot, which left full scale there at 2.529 mA rather than
+   2.61 mA. The configuration now takes each corner's tail_v from the
+   redesigned core's tuning runs.
