@@ -12,8 +12,7 @@ xpairp tankp tankn tail tail sg13_lv_pmos w=18u l=0.13u ng=8 rfmode=1
 xpairn tankn tankp tail tail sg13_lv_pmos w=18u l=0.13u ng=8 rfmode=1
 
 * mirror master, 50 uA from the iref pin
-* 6 um / 0.25 um: every mirror on the iref net copies this device; twice the first cut's width
-* halves the current density, so the DAC units keep 0.25 V of Vdsat at ss_hot
+* 6 um / 0.25 um: every mirror on the iref net copies this device, the servo's reference among them
 xmaster iref iref vdd vdd sg13_lv_pmos w=6u l=0.25u ng=1
 
 * DAC gate line, a strong diode master servoed to the mirror master's current
@@ -25,29 +24,30 @@ xmaster iref iref vdd vdd sg13_lv_pmos w=6u l=0.25u ng=1
 * the supply moves.
 * 6 um / 0.25 um: a copy of the master, 50 uA
 xreference servo iref vdd vdd sg13_lv_pmos w=6u l=0.25u ng=1
-* 7.8 um against the units' 16.2 um: 104 uA a unit at the master's density, which brings full scale
-* to 2.8 mA at tt with the units at the tail's voltage rather than at their gate's
-xreplica sense dacbias vdd vdd sg13_lv_pmos w=7.8u l=0.25u ng=1
+* 12.2 um / 0.2 um in 2 fingers against the units' 24 um: full scale about 2.6 mA at ss_hot with
+* the units at the tail's voltage rather than at their gate's
+xreplica sense dacbias vdd vdd sg13_lv_pmos w=12.2u l=0.2u ng=2
 * 2 um / 0.5 um pair, equal drain voltages at balance since the sink runs at their density
 xsensediode sense sense vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xsensemirror servo sense vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * 16 copies of the sense pair's device: about 900 uA, which the line's master needs
 xsink dacbias servo vss vss sg13_lv_nmos w=32u l=0.5u ng=16
-* 144 um, 16 fingers: 900 uA give the line about 8 mS, so bit 4's charge settles in about 0.3 ns
-xdacmaster dacbias dacbias vdd vdd sg13_lv_pmos w=144u l=0.25u ng=16
+* 230 um / 0.2 um, 24 fingers: 900 uA near the units' density give the line about 10 mS, so bit 4's
+* charge settles in about 0.3 ns and the servo keeps its phase margin
+xdacmaster dacbias dacbias vdd vdd sg13_lv_pmos w=230u l=0.2u ng=24
 * 32 um / 4 um PMOS in inversion, 2 pF: holds the line while a bit's gates are pulled down from vdd
 xmasterdecap vdd dacbias vdd vdd sg13_lv_pmos w=32u l=4u ng=8
 
-* tail DAC, unit 16.2 um / 0.25 um, 90 uA
+* tail DAC, unit 24 um / 0.2 um in 3 fingers, 84 to 98 uA
 * 90 uA: the real tank's parallel resistance needs 1.5 times the first cut's current for the same swing
-* 16.2 um, 1.5 times the master's width for the same current: the lower density lowers the units'
-* Vdsat, so they keep their headroom at the slow corners' tail voltage
-* 0.25 um keeps the gate area small, so a bit's switching lifts the line briefly
-xunit0 tail gate0 vdd vdd sg13_lv_pmos w=16.2u l=0.25u ng=1
-xunit1 tail gate1 vdd vdd sg13_lv_pmos w=32.4u l=0.25u ng=2
-xunit2 tail gate2 vdd vdd sg13_lv_pmos w=64.8u l=0.25u ng=4
-xunit3 tail gate3 vdd vdd sg13_lv_pmos w=129.6u l=0.25u ng=8
-xunit4 tail gate4 vdd vdd sg13_lv_pmos w=259.2u l=0.25u ng=16
+* 3.5 uA/um at ss_hot: the low density keeps Vsd 50 mV above Vdsat at the slow corners' tail voltage
+* 8 um fingers: the kit's model loses current on one finger wider than about 15 um
+* 0.2 um: shorter cuts Vdsat and gate charge, 0.18 um took the carry step to 0.55 LSB in mismatch
+xunit0 tail gate0 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3
+xunit1 tail gate1 vdd vdd sg13_lv_pmos w=48u l=0.2u ng=6
+xunit2 tail gate2 vdd vdd sg13_lv_pmos w=96u l=0.2u ng=12
+xunit3 tail gate3 vdd vdd sg13_lv_pmos w=192u l=0.2u ng=24
+xunit4 tail gate4 vdd vdd sg13_lv_pmos w=384u l=0.2u ng=48
 
 * DAC gate switches, bit 0
 * Each gate goes to the line through a transmission gate, or to vdd through a pull-up,
@@ -56,13 +56,15 @@ xunit4 tail gate4 vdd vdd sg13_lv_pmos w=259.2u l=0.25u ng=16
 * long), so an outgoing bit keeps its current until the incoming bit's gates are down on the line.
 * Without it the current fell to 0.1 mA for a nanosecond at 15 to 16. The drawn wiring on the
 * pull-up's gate roughly triples the schematic's delay, which the length is sized for.
-* 0.6 / 0.4 um local inverter, 2 um pass devices and 1 um pull-up for one or two units
+* 0.6 / 0.4 um local inverter, 3 um pass devices and 1 um pull-up for one or two units
+* Pass devices of bits 0 to 3 are 1.5 times the first drawn DAC's: at ss_cold the line sits at
+* 0.49 V, where both barely conduct, and bit 3's gates took 4 ns to reach it
 xinvp0 tailb0 tail0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn0 tailb0 tail0 vss vss sg13_lv_nmos w=0.4u l=0.13u
 xdelayp0 offgate0 tailb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xdelayn0 offgate0 tailb0 vss vss sg13_lv_nmos w=0.15u l=2u
-xpassn0 dacbias tail0 gate0 vss sg13_lv_nmos w=2u l=0.13u
-xpassp0 dacbias tailb0 gate0 vdd sg13_lv_pmos w=2u l=0.13u
+xpassn0 dacbias tail0 gate0 vss sg13_lv_nmos w=3u l=0.13u
+xpassp0 dacbias tailb0 gate0 vdd sg13_lv_pmos w=3u l=0.13u
 xoff0 gate0 offgate0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * DAC gate switches, bit 1
@@ -70,33 +72,33 @@ xinvp1 tailb1 tail1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn1 tailb1 tail1 vss vss sg13_lv_nmos w=0.4u l=0.13u
 xdelayp1 offgate1 tailb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xdelayn1 offgate1 tailb1 vss vss sg13_lv_nmos w=0.15u l=2u
-xpassn1 dacbias tail1 gate1 vss sg13_lv_nmos w=2u l=0.13u
-xpassp1 dacbias tailb1 gate1 vdd sg13_lv_pmos w=2u l=0.13u
+xpassn1 dacbias tail1 gate1 vss sg13_lv_nmos w=3u l=0.13u
+xpassp1 dacbias tailb1 gate1 vdd sg13_lv_pmos w=3u l=0.13u
 xoff1 gate1 offgate1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * DAC gate switches, bit 2
-* 4 um pass devices: 140 fF of unit gates
+* 6 um pass devices: 4 units' gates
 xinvp2 tailb2 tail2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn2 tailb2 tail2 vss vss sg13_lv_nmos w=0.4u l=0.13u
 xdelayp2 offgate2 tailb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xdelayn2 offgate2 tailb2 vss vss sg13_lv_nmos w=0.15u l=2u
-xpassn2 dacbias tail2 gate2 vss sg13_lv_nmos w=4u l=0.13u
-xpassp2 dacbias tailb2 gate2 vdd sg13_lv_pmos w=4u l=0.13u
+xpassn2 dacbias tail2 gate2 vss sg13_lv_nmos w=6u l=0.13u
+xpassp2 dacbias tailb2 gate2 vdd sg13_lv_pmos w=6u l=0.13u
 xoff2 gate2 offgate2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * DAC gate switches, bit 3
-* NMOS pass device twice the PMOS: near the line's 0.44 V at the slow corners the PMOS barely conducts
+* NMOS pass device twice the PMOS: near the line's 0.49 V at the slow corners the PMOS barely conducts
 * 2 um pull-up: 280 fF of unit gates off within 2 ns after the delay
 xinvp3 tailb3 tail3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn3 tailb3 tail3 vss vss sg13_lv_nmos w=0.4u l=0.13u
 xdelayp3 offgate3 tailb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xdelayn3 offgate3 tailb3 vss vss sg13_lv_nmos w=0.15u l=2u
-xpassn3 dacbias tail3 gate3 vss sg13_lv_nmos w=16u l=0.13u ng=4
-xpassp3 dacbias tailb3 gate3 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xpassn3 dacbias tail3 gate3 vss sg13_lv_nmos w=24u l=0.13u ng=6
+xpassp3 dacbias tailb3 gate3 vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xoff3 gate3 offgate3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * DAC gate switches, bit 4
-* 32 and 16 um pass devices bring 560 fF of unit gates onto the line within 1.5 ns at ss_cold
+* 32 and 16 um pass devices bring 16 units' gates onto the line within 1.5 ns at ss_cold
 * 0.8 um delay: bits 0 to 3 come on faster than bit 4, and its 4 um pull-up's gate is four times larger
 xinvp4 tailb4 tail4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn4 tailb4 tail4 vss vss sg13_lv_nmos w=0.4u l=0.13u

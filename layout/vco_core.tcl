@@ -8,25 +8,28 @@ array set size {
     master_w    6
     master_l    0.25
     reference_w 6
-    replica_w   7.8
+    replica_w   12.2
+    replica_ng  2
     sense_w     2
     sense_l     0.5
     sink_w      32
     sink_ng     16
-    line_w      144
-    line_ng     16
+    line_w      230
+    line_ng     24
+    line_l      0.2
     decap_w     32
     decap_l     4
     decap_ng    8
-    unit_w      16.2
-    unit_l      0.25
+    unit_w      24
+    unit_l      0.2
+    unit_ng     3
     invp_w      0.6
     invn_w      0.4
     switch_l    0.13
-    passn_w     {2 2 4 16 32}
-    passn_ng    {1 1 1 4 8}
-    passp_w     {2 2 4 8 16}
-    passp_ng    {1 1 1 2 4}
+    passn_w     {3 3 6 24 32}
+    passn_ng    {1 1 1 6 8}
+    passp_w     {3 3 6 12 16}
+    passp_ng    {1 1 1 3 4}
     off_w       {1 1 1 2 4}
     delayp_w    0.6
     delayn_w    0.15
@@ -112,15 +115,15 @@ expect xpairp $size(pair_w) $size(pair_l) $size(pair_ng)
 expect xpairn $size(pair_w) $size(pair_l) $size(pair_ng)
 expect xmaster $size(master_w) $size(master_l)
 expect xreference $size(reference_w) $size(master_l)
-expect xreplica $size(replica_w) $size(master_l)
+expect xreplica $size(replica_w) $size(line_l) $size(replica_ng)
 expect xsensediode $size(sense_w) $size(sense_l)
 expect xsensemirror $size(sense_w) $size(sense_l)
 expect xsink $size(sink_w) $size(sense_l) $size(sink_ng)
-expect xdacmaster $size(line_w) $size(master_l) $size(line_ng)
+expect xdacmaster $size(line_w) $size(line_l) $size(line_ng)
 expect xmasterdecap $size(decap_w) $size(decap_l) $size(decap_ng)
-# Each DAC bit is one device of 2^bit unit fingers in the schematic, drawn as that many units
+# Each DAC bit is one device of 2^bit units in the schematic, drawn as that many units of unit_ng fingers
 for {set bit 0} {$bit < 5} {incr bit} {
-    expect xunit$bit [* $size(unit_w) [<< 1 $bit]] $size(unit_l) [<< 1 $bit]
+    expect xunit$bit [* $size(unit_w) [<< 1 $bit]] $size(unit_l) [* $size(unit_ng) [<< 1 $bit]]
     expect xinvp$bit $size(invp_w) $size(switch_l)
     expect xinvn$bit $size(invn_w) $size(switch_l)
     expect xdelayp$bit $size(delayp_w) $size(switch_l)
@@ -417,8 +420,9 @@ puts "vco_core: drawing"
 set p_params {guard 1 topc 1 botc 0 viagate 0 set_y_to_guard 0.6 diffcov 90 viasrc 90 viadrn 90 gate_to_polycont 0.3}
 set shape(master) [make sg13_lv_pmos w $size(master_w) l $size(master_l) nf 1 {*}$p_params]
 set shape(reference) [make sg13_lv_pmos w $size(reference_w) l $size(master_l) nf 1 {*}$p_params]
-set shape(replica) [make sg13_lv_pmos w $size(replica_w) l $size(master_l) nf 1 {*}$p_params]
-set shape(line) [make sg13_lv_pmos w [/ $size(line_w) [double $size(line_ng)]] l $size(master_l) \
+set shape(replica) [make sg13_lv_pmos w [/ $size(replica_w) [double $size(replica_ng)]] l $size(line_l) \
+    nf $size(replica_ng) conn_gates 1 {*}$p_params]
+set shape(line) [make sg13_lv_pmos w [/ $size(line_w) [double $size(line_ng)]] l $size(line_l) \
     nf $size(line_ng) conn_gates 1 {*}$p_params]
 set shape(sense) [make sg13_lv_nmos w $size(sense_w) l $size(sense_l) nf 1 {*}$p_params]
 set shape(sink) [make sg13_lv_nmos w [/ $size(sink_w) [double $size(sink_ng)]] l $size(sense_l) \
@@ -439,8 +443,10 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set shape(delayn$bit) [make sg13_lv_nmos w $size(delayn_w) l [lindex $size(delayn_l) $bit] nf 1 \
         {*}$p_params gate_to_polycont 0.35]
 }
-set dac_nf [expr {31 + 2 * $dummies}]
-set shape(dac) [make sg13_lv_pmos w $size(unit_w) l $size(unit_l) nf $dac_nf conn_gates 0 {*}$p_params]
+set dac_fingers [expr {31 * $size(unit_ng)}]
+set dac_nf [expr {$dac_fingers + 2 * $dummies}]
+set shape(dac) [make sg13_lv_pmos w [/ $size(unit_w) [double $size(unit_ng)]] l $size(unit_l) nf $dac_nf \
+    conn_gates 0 {*}$p_params]
 # Tank devices without Metal2 along their strips, joined by short via columns instead
 # A full-length Metal2 strip doubles a strip's coupling to its neighbours and to the gate.
 set pair_nf [expr {2 * $size(pair_ng) + 2 * $dummies}]
@@ -549,8 +555,7 @@ up [gatex $xmaster 0] [dict get $xmaster ygate] chb iref
 down $xreference 0 bottom servo
 down $xreference 1 bottom vdd
 up [gatex $xreference 0] [dict get $xreference ygate] chb iref
-down $xreplica 0 bottom sense
-down $xreplica 1 bottom vdd
+for {set k 0} {$k <= $size(replica_ng)} {incr k} {down $xreplica $k bottom [expr {$k % 2 ? "sense" : "vdd"}]}
 up [gatex $xreplica 0] [dict get $xreplica ygate] chb dacbias
 for {set k 0} {$k <= $size(line_ng)} {incr k} {down $xdacmaster $k bottom [expr {$k % 2 ? "dacbias" : "vdd"}]}
 up [gatex $xdacmaster 0] [dict get $xdacmaster ygate] chb dacbias
@@ -636,7 +641,7 @@ for {set k 0} {$k <= $dac_nf} {incr k} {
     set offset [- $k $dummies]
     if {$offset < 0} {
         set net vdd
-    } elseif {$offset > 31} {
+    } elseif {$offset > $dac_fingers} {
         set net tail
     } else {
         set net [expr {$offset % 2 ? "tail" : "vdd"}]
@@ -653,10 +658,10 @@ for {set i 0} {$i < $dac_nf} {incr i} {
     set j [- $i $dummies]
     if {$j < 0} {
         dummy_gate $dac $i $i
-    } elseif {$j > 30} {
+    } elseif {$j >= $dac_fingers} {
         dummy_gate $dac $i [+ $i 1]
     } else {
-        up [gatex $dac $i] [dict get $dac ygate] chdac gate[lindex $dac_order $j]
+        up [gatex $dac $i] [dict get $dac ygate] chdac gate[lindex $dac_order [/ $j $size(unit_ng)]]
     }
 }
 for {set bit 0} {$bit < 5} {incr bit} {
