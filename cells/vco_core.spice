@@ -30,24 +30,26 @@ xreplica sense dacbias vdd vdd sg13_lv_pmos w=12.2u l=0.2u ng=2
 * 2 um / 0.5 um pair, equal drain voltages at balance since the sink runs at their density
 xsensediode sense sense vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xsensemirror servo sense vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-* 16 copies of the sense pair's device: about 900 uA, which the line's master needs
-xsink dacbias servo vss vss sg13_lv_nmos w=32u l=0.5u ng=16
-* 230 um / 0.2 um, 24 fingers: 900 uA near the units' density give the line about 10 mS, so bit 4's
+* 16 times the sense pair's device: about 900 uA, which the line's master needs
+* 4 fingers of 8 um: each extracted finger costs every transient an evaluation
+xsink dacbias servo vss vss sg13_lv_nmos w=32u l=0.5u ng=4
+* 230 um / 0.2 um, 20 fingers: 900 uA near the units' density give the line about 10 mS, so bit 4's
 * charge settles in about 0.3 ns and the servo keeps its phase margin
-xdacmaster dacbias dacbias vdd vdd sg13_lv_pmos w=230u l=0.2u ng=24
+xdacmaster dacbias dacbias vdd vdd sg13_lv_pmos w=230u l=0.2u ng=20
 * 32 um / 4 um PMOS in inversion, 2 pF: holds the line while a bit's gates are pulled down from vdd
-xmasterdecap vdd dacbias vdd vdd sg13_lv_pmos w=32u l=4u ng=8
+xmasterdecap vdd dacbias vdd vdd sg13_lv_pmos w=32u l=4u ng=4
 
-* tail DAC, unit 24 um / 0.2 um in 3 fingers, 84 to 98 uA
+* tail DAC, unit 24 um / 0.2 um in 2 fingers, 84 to 98 uA
 * 90 uA: the real tank's parallel resistance needs 1.5 times the first cut's current for the same swing
 * 3.5 uA/um at ss_hot: the low density keeps Vsd 50 mV above Vdsat at the slow corners' tail voltage
-* 8 um fingers: the kit's model loses current on one finger wider than about 15 um
+* 12 um fingers: the kit's model loses current on one finger wider than about 14 um, and each
+* extracted finger is one more device for every transient to evaluate
 * 0.2 um: shorter cuts Vdsat and gate charge, 0.18 um took the carry step to 0.55 LSB in mismatch
-xunit0 tail gate0 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=3
-xunit1 tail gate1 vdd vdd sg13_lv_pmos w=48u l=0.2u ng=6
-xunit2 tail gate2 vdd vdd sg13_lv_pmos w=96u l=0.2u ng=12
-xunit3 tail gate3 vdd vdd sg13_lv_pmos w=192u l=0.2u ng=24
-xunit4 tail gate4 vdd vdd sg13_lv_pmos w=384u l=0.2u ng=48
+xunit0 tail gate0 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=2
+xunit1 tail gate1 vdd vdd sg13_lv_pmos w=48u l=0.2u ng=4
+xunit2 tail gate2 vdd vdd sg13_lv_pmos w=96u l=0.2u ng=8
+xunit3 tail gate3 vdd vdd sg13_lv_pmos w=192u l=0.2u ng=16
+xunit4 tail gate4 vdd vdd sg13_lv_pmos w=384u l=0.2u ng=32
 
 * DAC gate switches, bit 0
 * Each gate goes to the line through a transmission gate, or to vdd through a pull-up,

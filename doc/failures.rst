@@ -595,6 +595,17 @@ Drawn wiring tripled the switch delay
    after 15 to 16 (`signoff sim -j 2 signoff/vco_core.toml dac_step`). The
    devices are now 2 um and 0.8 um long.
 
+Wide unit fingers lost current in the kit's model
+   The first headroom attempt drew each DAC unit as one 16.2 um finger,
+   1.5 times the master's width. The kit's PSP model gives one sg13_lv_pmos
+   finger less current per um beyond about 14 um, and less current in all
+   beyond about 16 um. A DC sweep at ss_hot, 0.6 V of Vsg and 0.25 V of Vsd,
+   gave a 0.25 um finger 5.63 uA/um at 10 um, 5.14 at 16.2 um and 2.87 at
+   21.5 um, while two fingers of 10.75 um gave 5.62. The wider units so
+   gained little headroom, and wider single fingers lost full scale. The
+   units are now two 12 um fingers each, where the current per um is 0.4 %
+   under a 10 um finger's, and no device of the core has a wider finger.
+
 Step bench read its final value high
    The step bench took each step's final current from the difference of the
    integrated current at the last time points before the ends of its 2 ns
@@ -641,6 +652,15 @@ Tuning gain at the edges of the bank
    locked rows (0.5 to 1.6 GHz/V and 2.5 GHz/V) hold. The spread of range
    between the bank's ends and between corners sets both, as the note on
    the range at a fixed centre explains.
+
+   With one varactor for every band the window cannot hold both ends. At
+   each sign-off corner band 0 tunes 1.12 to 1.15 times faster than band 7
+   (CI run of 167ae98), since a band's gain grows with the cube of its
+   frequency for the same varactor swing, and across the corners band 0
+   spreads by 1.15 times. Band 0 at ss_cold against band 7 at ff_hot is
+   1.46 times, more than the 1.35 times that the window spans, so scaling
+   the varactors moves one end in as the other moves out. Holding both
+   needs a varactor that switches with the band bits, which is not built.
 
 Tail headroom at ss_hot
    The plan asks for the DAC units' Vsd to exceed Vdsat by 50 mV at the slow

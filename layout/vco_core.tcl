@@ -13,16 +13,16 @@ array set size {
     sense_w     2
     sense_l     0.5
     sink_w      32
-    sink_ng     16
+    sink_ng     4
     line_w      230
-    line_ng     24
+    line_ng     20
     line_l      0.2
     decap_w     32
     decap_l     4
-    decap_ng    8
+    decap_ng    4
     unit_w      24
     unit_l      0.2
-    unit_ng     3
+    unit_ng     2
     invp_w      0.6
     invn_w      0.4
     switch_l    0.13
@@ -637,12 +637,14 @@ for {set bit 0} {$bit < 5} {incr bit} {
 # Tail DAC row
 set dac_y [+ $y [bottom_offset $shape(dac)]]
 set dac [put xdac $shape(dac) 0 $dac_y]
+# Give each end dummy the net of the unit strip beside it on both sides, so it shorts itself
+set last_net [expr {$dac_fingers % 2 ? "tail" : "vdd"}]
 for {set k 0} {$k <= $dac_nf} {incr k} {
     set offset [- $k $dummies]
     if {$offset < 0} {
         set net vdd
     } elseif {$offset > $dac_fingers} {
-        set net tail
+        set net $last_net
     } else {
         set net [expr {$offset % 2 ? "tail" : "vdd"}]
     }
