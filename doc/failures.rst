@@ -512,6 +512,23 @@ Tolerance saves less on the whole circuit
    third that the core alone gives, so a calibration run still costs about
    25 CPU minutes.
 
+A coarser step saved nothing
+   At a 5 ps maximum step the calibration run at tt took 32.4 CPU minutes
+   against 31.7 at 4 ps, with the same final code and done time, the swing
+   within 0.7 mV and the power unchanged (`signoff sim` at tt on commit
+   5cbf952, both with a logic image from before done moved two cycles
+   later). The tolerance, not the step's limit, sets the steps, so the
+   benches keep 4 ps.
+
+Extracted DAC fingers raised every transient's cost
+   Magic extracts each finger as its own device. Units of three 8 um
+   fingers took the core from 219 to 293 devices, and the noise bench's
+   trial at code 16 at tt from 90 to 107 CPU seconds. Units of two 12 um
+   fingers, with the line's sink and decap in 8 um fingers, bring it to 242
+   devices and 98 seconds. The runs shared the machine with other
+   simulations, and the redrawn DAC's larger current per code raised the
+   trial's swing from 0.559 to 0.596 V, which costs time of its own.
+
 An idle core timed out the offset bench
    The offset bench held the drawn core at rest as the source of the
    mirror master and of the tank nodes' DC. On the extraction each of its
