@@ -129,10 +129,8 @@ Results
 -------
 
 Every row below comes from the drawn core's extraction, with the other
-blocks as schematics. The rows of the whole circuit come from the
-fresh-clone CI run of commit 167ae98 that the README names, in which the
-calibration run at tt with the +20 mV shift ran past its time limit, and
-the DAC rows from ``signoff run signoff/vco_core.toml`` of commit 684af2e.
+blocks as schematics. Every row comes from the fresh-clone CI run of
+commit 671a915 that the README names.
 The typical column is tt, and minimum and maximum span the corners that the
 row names: tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold
 (1.32 V, -20 C), with the kit's worst-case passives at the slow corners and
@@ -152,49 +150,49 @@ phase error of trapezoidal integration. The trip code's mismatch row gave
      - Note
    * - Lowest frequency of the covering band, vctrl 0.2 to 1.0 V (tuning_low)
      - at most 11.8 GHz
-     - 11.639
-     - 11.639
-     - 11.704
+     - 11.636
+     - 11.636
+     - 11.703
      -
    * - Highest frequency of the covering band (tuning_high)
      - at least 12.4 GHz
+     - 12.533
      - 12.535
-     - 12.535
-     - 12.639
+     - 12.622
      -
    * - Mean tuning gain, bands 0, 7 and the calibration band (kvco_mean)
      - 0.5 to 1.6 GHz/V
-     - 1.073
-     - 1.123 to 1.266
-     - 1.405
+     - 1.058
+     - 1.135 to 1.275
+     - 1.384
      -
    * - Largest tuning gain (kvco_peak)
      - at most 2.5 GHz/V
-     - 1.716
-     - 1.815 to 2.051
-     - 2.309
+     - 1.646
+     - 1.865 to 2.120
+     - 2.182
      -
    * - Swing after calibration, nominal threshold (typical_swing)
      - 0.4 to 0.8 V
      -
-     - 0.671
+     - 0.652
      -
      - tt only
    * - Swing after calibration, threshold moved 20 mV either way (calibrated_swing)
      - 0.4 to 0.8 V
-     - 0.584
-     - 0.617
-     - 0.728
-     - no value at tt +20 mV
+     - 0.567
+     - 0.596 to 0.702
+     - 0.713
+     -
    * - Least swing from done to the end of the run (swing_after_done, own row)
      - 0.4 to 0.8 V
-     - 0.582
-     - 0.614
-     - 0.725
-     - no value at tt +20 mV
+     - 0.566
+     - 0.594 to 0.700
+     - 0.711
+     -
    * - Time from enable to a swing that stays in the window (calibration_time)
      - at most 400 ns
-     - 225.27
+     - 225.28
      - 225.29
      - 225.32
      -
@@ -207,25 +205,25 @@ phase error of trapezoidal integration. The trip code's mismatch row gave
    * - Supply power after calibration (power)
      - at most 17 mW
      -
-     - 11.07
+     - 11.04
      -
      - tt only
    * - Buffer output at 12.4 GHz into 50 fF a side (buffer_swing)
      - at least 300 mV
-     - 345.7
+     - 363.3
      -
-     - 392.1
+     - 417.2
      - ss_hot and ss_cold
    * - Model frequency error against the transistors (model_agreement)
      - at most 1 %
-     - 0.359
-     - 0.519
-     - 0.644
+     - 0.333
+     - 0.547
+     - 0.627
      - model against the extraction
    * - Phase noise at 1 MHz, Leeson estimate from .noise (phase_noise, stretch)
      - at most -100 dBc/Hz
      -
-     - -103.26
+     - -103.05
      -
      - tt only
    * - Committed model parameters against a fresh fit (parameter_drift, own row)
@@ -242,33 +240,33 @@ phase error of trapezoidal integration. The trip code's mismatch row gave
      - tt and ss_hot
    * - Largest band step (band_step, own row)
      - at most 230 MHz
-     - 77.9
-     - 81.6
-     - 97.4
+     - 78.1
+     - 82.2
+     - 97.3
      - model
    * - Tail DAC's major carry, 30 samples (dac_carry, own row)
      - 0.5 to 1.5 LSB
-     - 0.83
+     - 0.77
      -
-     - 1.16
+     - 1.15
      - tt only
    * - Tail DAC's full scale (dac_full_scale, own row)
      - 2.5 to 3.1 mA
-     - 2.529
-     - 2.779
-     - 2.946
+     - 2.617
+     - 2.880
+     - 3.075
      -
    * - Tail current settled within 1 % after 15 to 16 and back (dac_step_settle, own row)
      - at most 5 ns
-     - 3.08
-     - 3.08
-     - 4.04
+     - 2.96
+     - 3.11
+     - 4.11
      -
    * - Peaking of the tail current's response to iref (dac_servo_peaking, own row)
      - at most 2.3 dB
-     - 0.11
-     - 0.35
-     - 0.68
+     - 0
+     - 0.15
+     - 0.53
      -
 
 The calibration logic's rows are met too, and its section below gives them.
@@ -320,7 +318,7 @@ error of trapezoidal integration. The bench also prints the detector's
 threshold as a swing, which the logic bench uses, and how far the committed
 parameter file lies from its fresh fit.
 
-.. list-table:: The model bench's fits on the extraction in the CI run of 167ae98, which ``model/parameters/`` holds
+.. list-table:: The model bench's fits on the extraction in the CI run of 671a915, which ``model/parameters/`` holds
    :header-rows: 1
 
    * - Figure
@@ -329,58 +327,58 @@ parameter file lies from its fresh fit.
      - ss_cold
      - ff_cold
    * - Largest error of the fit, %
-     - 0.12
-     - 0.14
-     - 0.17
-     - 0.10
+     - 0.11
+     - 0.13
+     - 0.18
+     - 0.11
    * - Largest swing error of the fit, mV
-     - 0.6
-     - 0.2
-     - 1.0
-     - 6.4
+     - 1.4
+     - 0.9
+     - 0.8
+     - 2.1
    * - Fixed load per node, fF
-     - 160.8
-     - 158.4
-     - 157.8
-     - 162.0
+     - 160.9
+     - 158.7
+     - 158.3
+     - 162.2
    * - Band bits 0, 1, 2, fF
-     - 3.9, 7.6, 13.8
+     - 4.0, 7.7, 13.9
      - 4.2, 8.4, 15.3
-     - 4.5, 8.4, 15.9
-     - 3.1, 7.0, 12.0
+     - 4.5, 8.5, 15.8
+     - 3.0, 7.0, 12.0
    * - Varactor span per node, fF
      - 50.7
      - 48.7
-     - 51.6
-     - 53.0
+     - 51.1
+     - 52.9
    * - Varactor curve's middle and width, V
-     - 0.466, 0.118
+     - 0.465, 0.118
      - 0.479, 0.144
-     - 0.523, 0.123
-     - 0.437, 0.105
+     - 0.524, 0.115
+     - 0.438, 0.103
    * - Tail current a code, uA
-     - 85.2
-     - 74.2
-     - 72.6
-     - 90.9
+     - 86.9
+     - 76.8
+     - 74.8
+     - 92.9
    * - Start code
+     - 11
+     - 15
      - 12
-     - 16
-     - 13
      - 9
    * - Detector threshold as swing, V
-     - 0.562
-     - 0.603
+     - 0.563
+     - 0.593
      - 0.513
      - 0.566
    * - Swing per volt of vthr
-     - 2.75
-     - 2.67
-     - 2.18
-     - 2.65
+     - 2.30
+     - 2.82
+     - 2.00
+     - 2.59
    * - Calibration code
-     - 18
-     - 22
+     - 17
+     - 21
      - 17
      - 15
 
@@ -393,7 +391,7 @@ voltage at each corner. With the committed parameters it finds bands 1 to
 5 covering 11.8 to 12.4 GHz at tt, 2 to 5 at ss_hot, 2 to 6 at ss_cold and
 0 to 5 at ff_cold, each at its corner's calibration code. Over the codes
 whose swing lies in the window, the code moves a band's frequency by up to
-163 MHz.
+176 MHz.
 
 Calibration logic
 -----------------
@@ -467,7 +465,7 @@ Area
 ----
 
 The drawn core, with the pair, the tail DAC and its servoed gate line, the
-varactors and the band bank, measures 10,626 um2 (``make layout``). The routed logic
+varactors and the band bank, measures 11,329 um2 (``make layout``). The routed logic
 sits in a 100 um by 100 um die that leaves room for the stock power ring
 (``make flow``). The lines, the peak detector, the comparator, the buffer
 and the bias are not drawn, so the whole IP's area is not known yet.
@@ -482,7 +480,8 @@ Plots
 records at the committed parameters, the model bench's transistor points and
 one calibration run at tt, all on the drawn core's extraction. The plots
 here take the transistor points from the model bench runs that wrote the
-committed files, and the calibration run at tt from the CI run of 167ae98.
+committed files, which the CI run of 671a915 repeated, and the calibration
+run at tt from that CI run.
 
 .. image:: tuning.png
 
@@ -498,6 +497,8 @@ transistors' swing runs and each corner's calibration code.
 .. image:: calibration.png
 
 Calibration from enable at tt on the extraction, from the CI run of
-167ae98. The search tries 16, 24, 20, 18 and 17 and ends at code 18, and
-done rises two cycles after the final code, 225.3 ns after enable. No code
-step stops the oscillation, and the swing settles at 0.671 V.
+671a915. The search tries 16, 8, 12, 14 and 15 and ends at code 17, and
+done rises two cycles after the final code, 225.3 ns after enable. The
+swing settles at 0.652 V. At code 8 the tank stops, and code 12 starts it
+again within the trial. The steps down from 16 and up to 17 overshoot
+briefly, to 0.94 V at 17, before done.

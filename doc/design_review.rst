@@ -44,7 +44,7 @@ Findings
      - serious
      - DAC LSB of 60 uA so the trip code is 10 or more, and the window judged
        on the whole circuit's calibrated swing. The redesign starts at code
-       13 against a trip code of 18 at tt, not at 0.4 of it, and the window
+       11 against a trip code of 15 at tt, not at 0.4 of it, and the window
        holds there (tuning and calibration benches in the CI run that the
        README names).
      - row calibrated_swing at every corner, design figures trip_code and
@@ -97,9 +97,10 @@ Findings
        now runs the drawn core's extraction at a 4 ps maximum step and
        reltol 1e-3, with its frequencies corrected for trapezoidal
        integration, which a run of each bench showed accurate enough. The
-       fresh-clone CI run that the README names took 93 minutes and 670 CPU
-       minutes on 8 cores, past the plan's 75 minutes and 500 CPU minutes.
-       The calibration and tuning benches hold it there.
+       fresh-clone CI run that the README names took 108 minutes on 8
+       cores, past the plan's 75 minutes and 500 CPU minutes. The
+       calibration and tuning benches hold it there, and one calibration
+       run costs twice the others for a cause not yet found.
      - the timings in the README
    * - R10
      - The plan stated a tank Q of 8 against Rp omega C0 of 6.
@@ -187,13 +188,11 @@ Findings
      - The covering band is 2 at tt and 3 at the slow corners, which leaves
        about 12 fF of room at ff_cold for the extracted wiring.
      - minor
-     - Open in part. Every bench now runs the drawn core's extraction, on
-       which band 4 covers at all four corners, with four bands on one side
-       and three on the other (tuning bench in the CI run that the README
-       names). The passives' spread is not yet spanned with a band to
-       spare, since on the extraction the crossing ss_bcs covers only in
-       band 7. The core's redesign for margin on its extraction is to close
-       it.
+     - Fixed. Every bench runs the drawn core's extraction. On the
+       redesigned core band 3 covers at tt, ss_hot and ss_cold and band 2
+       at ff_cold (tuning bench in the CI run that the README names), and
+       the crossings cover in bands 1, 2 and 5 (make crossings on commit
+       421d07a), each with bands to spare on both sides.
      - tuning bench's covering band at every corner and at the passives
        crossings, and make survey
    * - A6
@@ -213,7 +212,7 @@ Findings
        estimated tank wiring is gone, and every bench of both configurations
        simulates the extraction, the model bench's fit included. tuning_low
        at ss_hot, which the first core missed on its extraction, is met by
-       the redesigned core (band 3, 11.704 GHz).
+       the redesigned core (band 3, 11.703 GHz).
      - every row of the models configuration in the CI run that the README
        names, whose results table gives each figure's view
    * - B2
@@ -242,13 +241,13 @@ Findings
        oscillator gives only at tt. At the slow corners the units run near
        triode and the headroom budget is printed nowhere.
      - serious
-     - Partly fixed. The DAC benches hold the tail at each corner's
-       oscillating tail voltage (tail_v in signoff/vco_core.toml, from the
-       tuning bench), the units are 1.5 times wider for a lower Vdsat, and
-       the calibration bench prints tail_headroom_v, the units' least Vsd
-       less Vdsat. The budget of 50 mV is missed at ss_hot, where the lossier
-       varactors raise the final code to 21 and leave 40 mV (CI run of
-       167ae98, -20 mV shift).
+     - Fixed. The DAC benches hold the tail at each corner's oscillating
+       tail voltage (tail_v in signoff/vco_core.toml, from the tuning
+       bench), and the calibration bench prints tail_headroom_v, the units'
+       least Vsd less Vdsat. The units are 24 um / 0.2 um in two 12 um
+       fingers, at a lower current density, and leave 73 and 60 mV at
+       ss_hot and at least 138 mV elsewhere (CI run that the README names,
+       -20 and +20 mV shifts).
      - rows dac_full_scale and dac_carry at the core's tail voltage, the
        calibration bench's tail_headroom_v
    * - B5
@@ -301,7 +300,7 @@ Findings
        outgoing bit keeps its current until the incoming bit is on. done
        rises two cycles after the final code is set, and the calibration
        bench prints the least swing from done to its end.
-     - DAC step bench (row dac_step_settle, 3.1 to 4.0 ns), the servo's
+     - DAC step bench (row dac_step_settle, 3.0 to 4.1 ns), the servo's
        peaking (row dac_servo_peaking), rows typical_swing_after_done and
        swing_after_done
 
@@ -313,7 +312,7 @@ vctrl 0.6 V in one band and jump by counts per band. A band chosen on a
 frequency covers 11.8 to 12.4 GHz if that frequency lies within
 e = (R - 600 MHz - s) / 2 of the right one, where R is the band's range and
 s the band step. The table gives each corner's covering band from the
-tuning bench in the CI run of 167ae98. The count offset is the frequency at
+tuning bench in the CI run that the README names. The count offset is the frequency at
 code 31 and 0.6 V less the middle of the band's range at its final codes,
 and the position is where 0.6 V sits in that range, as a fraction above its
 low end, at the two threshold shifts.
@@ -331,45 +330,45 @@ low end, at the two threshold shifts.
      - Position of 0.6 V
    * - tt
      - 3
-     - 895.9 MHz
+     - 899.0 MHz
      - 78.4 MHz
-     - 108.8 MHz
-     - 11.972 GHz
-     - -114.7 MHz
-     - 0.274 to 0.316
+     - 110.3 MHz
+     - 11.973 GHz
+     - -113.1 MHz
+     - 0.265 to 0.311
    * - ss_hot
      - 3
-     - 839.4 MHz
+     - 829.7 MHz
      - 87.9 MHz
-     - 75.8 MHz
-     - 12.036 GHz
-     - -88.0 MHz
-     - 0.328 to 0.360
+     - 70.9 MHz
+     - 12.039 GHz
+     - -78.8 MHz
+     - 0.347 to 0.363
    * - ss_cold
      - 3
-     - 968.5 MHz
+     - 953.7 MHz
      - 88.8 MHz
-     - 139.9 MHz
-     - 12.081 GHz
-     - -74.1 MHz
-     - 0.360 to 0.392
+     - 132.4 MHz
+     - 12.080 GHz
+     - -64.6 MHz
+     - 0.381 to 0.397
    * - ff_cold
      - 2
-     - 935.2 MHz
-     - 67.5 MHz
-     - 133.9 MHz
-     - 11.942 GHz
-     - -164.8 MHz
-     - 0.227 to 0.252
+     - 923.9 MHz
+     - 67.4 MHz
+     - 128.3 MHz
+     - 11.943 GHz
+     - -155.7 MHz
+     - 0.216 to 0.267
 
 A target count can take out the offset's mean, but not its spread over the
-corners, 90.7 MHz in all, or 45.4 MHz either way. With one tank cycle of
+corners, 91.1 MHz in all, or 45.6 MHz either way. With one tank cycle of
 quantisation at each end of a 64 ns window (31 MHz in all) and the plan's
 10 MHz for stopping the prescaler, which is not built, the count's error
-comes to 86.4 MHz. The plan starts band search only where e is at least
-that error, so that R - 600 MHz - s is at least twice it. The budget closes at tt, ss_cold
-and ff_cold, but not at ss_hot, where e is 75.8 MHz because R is 839 MHz,
-short of the plan's 850 MHz. The offset's spread follows where 0.6 V sits
-in the range, which moves from 0.23 at ff_cold to 0.39 at ss_cold, so a
-count at a vctrl nearer the middle of that movement, or a wider band at
-ss_hot, is needed before band search can start.
+comes to 86.6 MHz. The plan starts band search only where e is at least
+that error, so that R - 600 MHz - s is at least twice it. The budget closes
+at tt, ss_cold and ff_cold, but not at ss_hot, where e is 70.9 MHz because
+R is 830 MHz, short of the plan's 850 MHz. The offset's spread follows
+where 0.6 V sits in the range, which moves from 0.22 at ff_cold to 0.40 at
+ss_cold, so a count at a vctrl nearer the middle of that movement, or a
+wider band at ss_hot, is needed before band search can start.

@@ -623,6 +623,26 @@ Wide unit fingers lost current in the kit's model
    units are now two 12 um fingers each, where the current per um is 0.4 %
    under a 10 um finger's, and no device of the core has a wider finger.
 
+Tail headroom short at ss_hot
+   The plan asks for the DAC units' Vsd to exceed Vdsat by 50 mV at the slow
+   corners. With units of one 16.2 um finger the calibration bench read 40
+   and 26 mV at ss_hot for the -20 and +20 mV shifts (CI run of 167ae98),
+   since the lossier 0.25 um varactors had raised the final codes from the
+   first core's 17 to 21 and 23. The note above explains why widening that
+   finger gained little. A DC sweep of the DAC alone at ss_hot, with the
+   tail at its oscillating voltage, compared the ways out at equal full
+   scale. A shorter length lowers Vdsat but loses current to DIBL, which a
+   narrower replica must make up, and a wider unit lowers the density. Units
+   of 24 um at 0.2 um read 75 and 62 mV there in three 8 um fingers
+   (`signoff sim` at ss_hot on commit 65851c7) and 73 and 60 mV in two 12 um
+   fingers (CI run of 671a915). At 0.18 um the carry step fell to 0.55 LSB
+   in one schematic sample, so the length stays at 0.2 um. The line's master
+   grew with the replica to keep its current near 900 uA, since at 144 um
+   the servo peaked 2.5 dB at ff_cold on the schematic. The pass devices of
+   bits 0 to 3 grew 1.5 times, since at ss_cold the line sits at 0.49 V,
+   bit 3's gates took 4 ns to reach it and dac_step_settle read 7.1 ns on
+   the schematic.
+
 Step bench read its final value high
    The step bench took each step's final current from the difference of the
    integrated current at the last time points before the ends of its 2 ns
@@ -649,43 +669,33 @@ Calibration band at ss_hot left too little margin
 Budgets the redesign still misses
 ---------------------------------
 
-The redesigned core meets every locked row that its CI run judged, but
-some of the plan's budgets stay unmet. The figures come from the tuning
-and calibration benches in the CI run of 167ae98 and, for the crossings,
-from `make crossings` on commit 421d07a.
+The redesigned core meets every locked row, but two of the plan's budgets
+stay unmet. The figures come from the tuning bench in the CI run of 671a915
+and, for the crossings, from `make crossings` on commit 421d07a.
 
 Band range at ss_hot and two crossings
    The plan asks for at least 850 MHz in every covering band. Band 3 spans
-   839.4 MHz at ss_hot, band 5 841.2 MHz at ss_bcs and band 2 806.4 MHz at
-   ff_hot, all at the code for the +20 mV shift. The varactor mixes and
-   finger counts in the notes above are the attempts, eight in all, and
-   none widened the range at ss_hot without moving its centre or adding
-   loss.
+   829.7 MHz at ss_hot, band 5 841.2 MHz at ss_bcs and band 2 806.4 MHz at
+   ff_hot. The varactor mixes and finger counts in the notes above are the
+   attempts, eight in all, and none widened the range at ss_hot without
+   moving its centre or adding loss.
 
 Tuning gain at the edges of the bank
    The plan asks for a mean of 1.0 to 1.35 GHz/V and a peak of at most
-   2.3 GHz/V in every band. Band 0 at ss_cold gives a mean of 1.405 and a
-   peak of 2.309 GHz/V, and band 7 at ff_hot a mean of 0.964 GHz/V. The
+   2.3 GHz/V in every band. Band 0 at ss_cold gives a mean of 1.384 GHz/V
+   and band 7 at ff_hot 0.964 GHz/V. Every peak is at most 2.182 GHz/V. The
    locked rows (0.5 to 1.6 GHz/V and 2.5 GHz/V) hold. The spread of range
    between the bank's ends and between corners sets both, as the note on
    the range at a fixed centre explains.
 
    With one varactor for every band the window cannot hold both ends. At
-   each sign-off corner band 0 tunes 1.12 to 1.15 times faster than band 7
-   (CI run of 167ae98), since a band's gain grows with the cube of its
-   frequency for the same varactor swing, and across the corners band 0
-   spreads by 1.15 times. Band 0 at ss_cold against band 7 at ff_hot is
-   1.46 times, more than the 1.35 times that the window spans, so scaling
-   the varactors moves one end in as the other moves out. Holding both
-   needs a varactor that switches with the band bits, which is not built.
-
-Tail headroom at ss_hot
-   The plan asks for the DAC units' Vsd to exceed Vdsat by 50 mV at the slow
-   corners. At ss_hot with the -20 mV shift the final code is 21 and the
-   calibration bench reads 40 mV. The units' 1.5 times width is the one
-   attempt so far. The lossier 0.25 um varactors raised the code from the
-   first core's 17 to 21 there, so a tank with less loss, or a pair with
-   less Vsg, is where more headroom must come from.
+   each sign-off corner band 0 tunes 1.10 to 1.15 times faster than band 7,
+   since a band's gain grows with the cube of its frequency for the same
+   varactor swing, and across the corners band 0 spreads by 1.14 times.
+   Band 0 at ss_cold against band 7 at ff_hot is 1.44 times, more than the
+   1.35 times that the window spans, so scaling the varactors moves one end
+   in as the other moves out. Holding both needs a varactor that switches
+   with the band bits, which is not built.
 
 Calibration run past its time limit
    In the CI run of 167ae98 the calibration run at tt with the +20 mV shift
@@ -693,8 +703,19 @@ Calibration run past its time limit
    ran on the same machine, 13 simulations on 8 cores. The redesigned core
    costs 29.7 to 47.7 CPU minutes a run to 290 ns after enable, against 23
    to 31 on the first core, since its extraction is larger and its final
-   codes higher. The run now ends 30 ns after done, which the CI run's
+   codes higher. The run now ends 30 ns after done, which that run's
    waveforms show gives the same figures, and the bench has 90 minutes.
+
+One calibration run costs twice the others
+   In the CI run of 671a915 the calibration run at tt with the +20 mV shift
+   took 62.9 CPU minutes, against 25.2 to 44.7 for the other eight. Its
+   waveform holds 6428 time points at 15.000 ns, the first clock edge
+   after enable, against 20 at the nominal threshold, and about a fifth more
+   points over the whole run. A run of each deck to 14.99 ns
+   (ngspice alone, on the CI run's decks) found cmp low and the same 11,300
+   iterations in both, so the comparator had decided before the edge. The
+   cause is not found. The run stays 30 minutes inside the bench's limit on
+   a loaded machine, but it makes CI longer than its budget.
 
 DAC benches held the tail at the first core's voltage
    The tail voltages first written for the DAC benches came from the first

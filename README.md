@@ -37,34 +37,31 @@ pair, varactors, band switches and their pull-ups, detector followers and the
 buffer's first pair. Every frequency is corrected for the phase error of
 trapezoidal integration (see the simulation cost below).
 
-The figures below come from the fresh-clone `.ci/run` of commit 167ae98,
+The figures below come from the fresh-clone `.ci/run` of commit 671a915,
 called the CI run here, on the redesigned core (three varactor lengths, a
-rebalanced band bank and a servoed DAC gate line). It failed. The
-calibration run at tt with the +20 mV shift ran past the bench's 60-minute
-limit, on a machine that also ran the crossings' tuning, 13 runs on 8
-cores, so calibrated_swing and calibration_time have no value for that
-run. The commits after it end each calibration run 30 ns after done, which
-the waveforms of the CI run show gives the same figures, and give the bench
-90 minutes. The CI run's `signoff run signoff/klovco.toml` ended with 22 of 25 rows met and those three without a value. `make` does not go on to the core's configuration after a failed run. No whole fresh-clone CI run of the head has been
-made. Band selection inside the calibration search is not built and stays
-open in `signoff/pending`.
+rebalanced band bank, and a tail DAC of wide units on a servoed gate line).
+It passed in 108 minutes. `signoff run` ended SIGNOFF PASS on both
+configurations, with all 25 rows of `signoff/klovco.toml` and the 4 of
+`signoff/vco_core.toml` met and all four planted faults caught, and pytest
+passed its 175 cases. Band selection inside the calibration search is not
+built and stays open in `signoff/pending`.
 
 | Row | Limit | Result | Corner of the worst | Status |
 |---|---|---|---|---|
-| tuning_low | at most 11.8 GHz | 11.639 to 11.704 GHz | ss_hot | met |
-| tuning_high | at least 12.4 GHz | 12.535 to 12.639 GHz | tt | met |
-| kvco_mean | 0.5 to 1.6 GHz/V | 1.073 to 1.405 GHz/V | ss_cold | met |
-| kvco_peak | at most 2.5 GHz/V | 1.716 to 2.309 GHz/V | ss_cold | met |
-| typical_swing | 0.4 to 0.8 V | 0.671 V, code 18 | tt | met |
-| calibrated_swing | 0.4 to 0.8 V | 0.584 to 0.728 V, 7 of 8 runs | ss_cold at -20 mV | met in 7 runs, no value at tt +20 mV (time-out) |
-| calibration_time | at most 400 ns | 225.27 to 225.32 ns, 7 of 8 runs | | met in 7 runs, no value at tt +20 mV (time-out) |
-| typical_swing_after_done (own row) | 0.4 to 0.8 V | 0.669 V | tt | met |
-| swing_after_done (own row) | 0.4 to 0.8 V | 0.582 to 0.725 V, 7 of 8 runs | ss_cold at -20 mV | met in 7 runs, no value at tt +20 mV (time-out) |
+| tuning_low | at most 11.8 GHz | 11.636 to 11.703 GHz | ss_hot | met |
+| tuning_high | at least 12.4 GHz | 12.533 to 12.622 GHz | ss_hot | met |
+| kvco_mean | 0.5 to 1.6 GHz/V | 1.058 to 1.384 GHz/V | ss_cold | met |
+| kvco_peak | at most 2.5 GHz/V | 1.646 to 2.182 GHz/V | ss_cold | met |
+| typical_swing | 0.4 to 0.8 V | 0.652 V, code 17 | tt | met |
+| calibrated_swing | 0.4 to 0.8 V | 0.567 to 0.713 V | ss_cold at -20 mV | met |
+| calibration_time | at most 400 ns | 225.28 to 225.32 ns | ss_hot | met |
+| typical_swing_after_done (own row) | 0.4 to 0.8 V | 0.649 V | tt | met |
+| swing_after_done (own row) | 0.4 to 0.8 V | 0.566 to 0.711 V | ss_cold at -20 mV | met |
 | comparator_offset | within 20 mV | -11.8 to +15.2 mV, mean and 3 sigma of 30 samples | tt, the one corner run | met |
-| power | at most 17 mW | 11.07 mW | tt | met |
-| buffer_swing | at least 300 mV | 345.7 to 392.1 mV | ss_hot | met |
-| model_agreement | at most 1 % | 0.359 to 0.644 % | ss_cold | met, model against the extraction |
-| phase_noise (stretch) | at most -100 dBc/Hz | -103.26 dBc/Hz, Leeson estimate from .noise | tt | met |
+| power | at most 17 mW | 11.04 mW | tt | met |
+| buffer_swing | at least 300 mV | 363.3 to 417.2 mV | ss_hot | met |
+| model_agreement | at most 1 % | 0.333 to 0.627 % | ss_cold | met, model against the extraction |
+| phase_noise (stretch) | at most -100 dBc/Hz | -103.05 dBc/Hz, Leeson estimate from .noise | tt | met |
 | logic_failures | none | 0 of 317 checks | | met, Icarus |
 | logic_checks | at least 1 | 317 | | met, Icarus |
 | reset_unknowns | none | 0 | | met, Icarus |
@@ -76,16 +73,17 @@ open in `signoff/pending`.
 | parameter_drift (own row) | at most 0.1 % | 0 % at every corner | | met, model against the committed files |
 | detector_swing_mismatch (own row) | sigma at most 11 mV | 1.93 to 2.29 mV, sigma of 30 samples at tt and ss_hot | | met |
 | trip_code_mismatch (own row) | 10 to 29 | 16 to 17, 3 samples | tt | met |
-| band_step (own row) | at most 230 MHz | 77.9 to 97.4 MHz | ss_cold | met, model |
-| dac_carry (own row) | 0.5 to 1.5 LSB | 0.83 to 1.16 LSB, 30 samples | tt | met |
-| dac_full_scale (own row) | 2.5 to 3.1 mA | 2.529 to 2.946 mA | ss_hot | met |
-| dac_step_settle (own row) | at most 5 ns | 3.08 to 4.04 ns, 15 to 16 and back | ss_hot | met |
-| dac_servo_peaking (own row) | at most 2.3 dB | 0.11 to 0.68 dB | ff_cold | met |
+| band_step (own row) | at most 230 MHz | 78.1 to 97.3 MHz | ss_cold | met, model |
+| dac_carry (own row) | 0.5 to 1.5 LSB | 0.77 to 1.15 LSB, 30 samples | tt | met |
+| dac_full_scale (own row) | 2.5 to 3.1 mA | 2.617 to 3.075 mA | ff_cold | met |
+| dac_step_settle (own row) | at most 5 ns | 2.96 to 4.11 ns, 15 to 16 and back | ss_cold | met |
+| dac_servo_peaking (own row) | at most 2.3 dB | 0 to 0.53 dB | ff_cold | met |
 
-Every transistor figure is on the extracted core. The DAC rows come from
-`signoff run signoff/vco_core.toml` of commit 684af2e, which ended SIGNOFF
-PASS, since make stopped after the CI run's failed `signoff run
-signoff/klovco.toml`, which gave the others. The core's two planted faults, a DAC unit strapped to the wrong bit and a mirror master too wide, were caught there. In the CI run the margin step added twice was caught by logic_failures (36 failures), and band bit 2's capacitors doubled gave band_step 458.5 MHz at tt and 410.6 MHz at ss_cold, with parameter_drift near 58 %, both outside their rows.
+Every transistor figure is on the extracted core. The core's two planted
+faults, a DAC unit strapped to the wrong bit and a mirror master too wide,
+failed LVS and dac_full_scale. The margin step added twice gave 38
+logic_failures, and band bit 2's capacitors doubled gave band_step 459.0 MHz
+at tt and 411.5 MHz at ss_cold, with parameter_drift of 58 and 60 %.
 
 ### Bands on the extraction
 
@@ -100,32 +98,32 @@ takes to stay within 5 % of its final swing.
 
 | Corner | Covering band | Its range | Width | Low, high margin | Largest band step | Start code | Trip code | Start-up at the trip code |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 11.639 to 12.535 GHz | 896 MHz | 161, 135 MHz | 78 MHz | 12 | 16 | 9.5 ns |
-| ss_hot | 3 | 11.704 to 12.544 GHz | 839 MHz | 96, 144 MHz | 88 MHz | 16 | 20 | 13.7 ns |
-| ss_cold | 3 | 11.671 to 12.639 GHz | 969 MHz | 129, 239 MHz | 89 MHz | 13 | 16 | 13.3 ns |
-| ff_cold | 2 | 11.639 to 12.574 GHz | 935 MHz | 161, 174 MHz | 68 MHz | 9 | 14 | 6.5 ns |
+| tt | 3 | 11.636 to 12.535 GHz | 899 MHz | 164, 135 MHz | 78 MHz | 11 | 15 | 10.3 ns |
+| ss_hot | 3 | 11.703 to 12.533 GHz | 830 MHz | 97, 133 MHz | 88 MHz | 15 | 19 | 14.4 ns |
+| ss_cold | 3 | 11.668 to 12.622 GHz | 954 MHz | 132, 222 MHz | 89 MHz | 12 | 15 | 14.4 ns |
+| ff_cold | 2 | 11.637 to 12.561 GHz | 924 MHz | 163, 161 MHz | 67 MHz | 9 | 13 | 6.9 ns |
 
 The plan's budgets ask for at least 850 MHz of range, which ss_hot misses,
 and for a mean tuning gain of 1.0 to 1.35 GHz/V with a peak of at most
-2.3 GHz/V in every band, which band 0 at ss_cold misses (1.405 and
-2.309 GHz/V). `doc/failures.rst` keeps the attempts. Each band's frequency
-at 0.6 V, at code 31 and at its final codes, is printed for band search,
-and `doc/design_review.rst` writes its error budget from these runs.
+2.3 GHz/V in every band. Band 0 at ss_cold tunes at a mean of 1.384 GHz/V,
+over the window, and its peak of 2.182 GHz/V is the largest.
+`doc/failures.rst` keeps the attempts. Each band's frequency at 0.6 V, at
+code 31 and at its final codes, is printed for band search, and
+`doc/design_review.rst` writes its error budget from these runs.
 
 The calibration bench gives the final codes, the calibrated swing and the
 DAC units' least Vsd less Vdsat (tail_headroom_v) at the -20 and +20 mV
-shifts. The plan asks for 50 mV of headroom at the slow corners.
+shifts. The plan asks for 50 mV of headroom at the slow corners, which
+every corner now has.
 
 | Corner | Final codes | Calibrated swing | Least swing after done | Tail headroom |
 |---|---|---|---|---|
-| tt | 17 / not reached | 0.617 V / not reached | 0.614 V / not reached | 274 mV / not reached |
-| ss_hot | 21 / 23 | 0.629 / 0.722 V | 0.626 / 0.719 V | 40 / 26 mV |
-| ss_cold | 17 / 19 | 0.584 / 0.685 V | 0.582 / 0.684 V | 118 / 109 mV |
-| ff_cold | 15 / 17 | 0.627 / 0.728 V | 0.625 / 0.725 V | 490 / 475 mV |
+| tt | 16 / 18 | 0.596 / 0.702 V | 0.594 / 0.700 V | 305 / 291 mV |
+| ss_hot | 20 / 22 | 0.614 / 0.713 V | 0.612 / 0.711 V | 73 / 60 mV |
+| ss_cold | 16 / 18 | 0.567 / 0.676 V | 0.566 / 0.674 V | 147 / 138 mV |
+| ff_cold | 14 / 16 | 0.607 / 0.712 V | 0.604 / 0.710 V | 519 / 505 mV |
 
-The +20 mV run at tt is the one that ran past its time limit. At ss_hot the
-final codes of 21 and 23 leave the units 40 and 26 mV of headroom, under
-the plan's 50 mV.
+At the nominal threshold the tt run ends at code 17 with 0.652 V.
 
 `make survey` compares the extraction's small-signal resonance with the
 schematic's, band by band, at any corner of both configurations.
@@ -147,29 +145,43 @@ commit 421d07a, in the band that `model/bands.txt` gave the crossing.
 Every crossing covers with at least 84 MHz and with a band beyond its
 covering band on each side. The ranges at ff_hot and ss_bcs fall short of
 the plan's 850 MHz, and band 7 at ff_hot tunes at a mean of 0.964 GHz/V,
-under the plan's 1.0 GHz/V. The comparator offset, buffer and DAC crossings
-ran on the first core and have not been run again on the redesign.
+under the plan's 1.0 GHz/V. The tuning crossings have not been run again
+since the DAC was redrawn, which changed the current per code but not the
+tank.
+
+The DAC crossings ran on the redrawn DAC (`signoff sim
+crossings/vco_core.toml dac dac_step` on commit 671a915, tail_v from the
+tuning crossings above, 10 mismatch samples a crossing). Full scale is
+2.889 mA at ff_hot, 2.617 at ss_bcs and 3.075 at ff_wcs, the carry step
+0.87 to 1.17 LSB, the step settles within 3.13 to 3.98 ns and the servo
+peaks at most 0.53 dB. The comparator offset and buffer crossings ran on
+the first core and have not been run again.
 
 ### The drawn core
 
 The drawn core (`doc/vco_core_layout.png`, made by `make layout-plot`)
-measures 10,626 um2. `signoff run signoff/vco_core.toml` found it DRC clean on the kit's deck (antenna and density rules are not
+measures 11,329 um2. In the CI run `signoff run signoff/vco_core.toml`
+found it DRC clean on the kit's deck (antenna and density rules are not
 run), matched by LVS, met its DAC rows on the extraction and caught both
-planted faults (`signoff run` of commit 684af2e, as the CI run stopped before it). The DAC benches hold the tail where the
-oscillating core holds it at each corner (tail_v in the configuration).
+planted faults. The DAC benches hold the tail where the oscillating core
+holds it at each corner (tail_v in the configuration).
 
-The tail DAC's unit gates switch between vdd and a gate line driven by a
-900 uA diode master, which a servo holds to the 50 uA mirror master's
-current density, so a code step no longer kicks the mirror. Each bit's
-pull-up turns off through a slow inverter, so an outgoing bit keeps its
-current until the incoming bit's gates are on the line.
+The tail DAC's units are 24 um / 0.2 um, each in two 12 um fingers, at a
+current density low enough to keep 50 mV of headroom at ss_hot. Their
+gates switch between vdd and a gate line driven by a 900 uA diode master,
+which a servo holds to the 50 uA mirror master's current density, so a
+code step no longer kicks the mirror. Each bit's pull-up turns off through
+a slow inverter, so an outgoing bit keeps its current until the incoming
+bit's gates are on the line.
 
 | DAC row | Limit | Result on the extraction |
 |---|---|---|
-| dac_full_scale | 2.5 to 3.1 mA | 2.779 mA at tt, 2.529 at ss_hot, 2.541 at ss_cold, 2.946 at ff_cold |
-| dac_carry | 0.5 to 1.5 LSB | 0.83 to 1.16 LSB over 30 samples at tt |
-| dac_step_settle | at most 5 ns | 3.08 at tt, 4.04 at ss_hot, 3.77 at ss_cold, 3.55 ns at ff_cold |
-| dac_servo_peaking | at most 2.3 dB | 0.35 at tt, 0.11 at ss_hot, 0.12 at ss_cold, 0.68 dB at ff_cold |
+| dac_full_scale | 2.5 to 3.1 mA | 2.880 mA at tt, 2.617 at ss_hot, 2.656 at ss_cold, 3.075 at ff_cold |
+| dac_carry | 0.5 to 1.5 LSB | 0.77 to 1.15 LSB over 30 samples at tt |
+| dac_step_settle | at most 5 ns | 3.11 at tt, 3.98 at ss_hot, 4.11 at ss_cold, 3.36 ns at ff_cold |
+| dac_servo_peaking | at most 2.3 dB | 0.15 at tt, 0 at ss_hot and ss_cold, 0.53 dB at ff_cold |
+
+Full scale at ff_cold sits 25 uA under the row's 3.1 mA.
 
 Dropping rfmode=1 from the six band-switch pull-ups, which the extraction
 gives it because they share the switches' gate nets, saved 4 % of a 14 ns
@@ -216,36 +228,35 @@ Each bench's check against the tighter setting:
 
 The calibration run's length follows the design. With the servoed DAC no
 code step stops the oscillator, so the run ends 30 ns after done, 255 ns
-after enable. Cut at that time, the CI run's 290 ns runs at tt, tt at
+after enable. Cut at that time, the 290 ns runs of the CI run of 167ae98 at tt, tt at
 -20 mV and ss_hot at -20 mV give the same swing within 0.01 % and the same
-least swing after done, code and settling time. The cut was checked on
-those waveforms and has not yet run as a whole bench.
+least swing after done, code and settling time. The CI run of 671a915 is
+the first to run the whole bench with the cut. A 5 ps maximum step saved
+no CPU time in a calibration run, since the tolerance sets the steps.
 
 ### CI time
 
-The landing check of commit 1fbf014, the first core on its extraction,
-passed in 88.5 minutes (5310 s) on 8 cores. The CI run of 167ae98 had run
-for 112 minutes when these documents were written and had not finished,
-on a machine that also ran the crossings' tuning for its first hour. Its
-benches printed these CPU minutes:
+The landing check of commit 5cbf952, the redesigned core with the first
+drawn tail DAC, passed in 101 minutes (6061 s) on 8 cores. The CI run of
+671a915 passed in 108 minutes (6484 s), of which `signoff run
+signoff/klovco.toml` took 97 minutes for its rows and 9 for its faults.
+Two to three diagnostic simulations shared the machine for about its last
+half hour. Its benches printed these CPU minutes:
 
-| Bench | CI run of d11891e, first core | CI run of 167ae98, redesigned core |
+| Bench | CI run of 167ae98, first drawn DAC | CI run of 671a915, redrawn DAC |
 |---|---|---|
-| calibration, 9 runs | 251, 22.8 to 31.3 a run | 29.7 to 47.7 a run in the 8 that finished, to 290 ns after enable |
-| tuning, 4 corners | 178, 39 to 52 a corner | 211, 46.7 to 57.3 a corner |
-| model, 4 corners | 67 | 85, 17.5 to 23.9 a corner |
-| buffer, 2 corners | 18 | 24 |
-| noise | about 10 | 20 |
+| calibration, 9 runs | 29.7 to 47.7 a run in the 8 that finished, to 290 ns after enable | 318, 25.2 to 44.7 a run to 265 ns, and 62.9 at tt +20 mV |
+| tuning, 4 corners | 211, 46.7 to 57.3 a corner | 217, 46.3 to 58.8 a corner |
+| model, 4 corners | 85, 17.5 to 23.9 a corner | 84, 18.4 to 23.1 a corner |
+| buffer, 2 corners | 24 | 25 |
+| noise | 20 | 10 |
 
-The redesigned core costs more a run. Its extraction carries the servoed
-gate line and the longer varactors, and its final codes sit two to five
-codes higher, with more swing. The calibration bench now ends 30 ns after
-done, about 12 % shorter than in the CI run, and the tuning bench judges
-three bands at every corner now that the band table gives the survey's
-guess. The plan's budget of 500 CPU minutes with no simulation over 30 CPU
-minutes is missed, and the landing check is expected to take about 100 of
-its 120 minutes. That is an estimate from the CPU minutes above, not a
-measurement.
+The calibration run at tt with the +20 mV shift costs twice the others. Its
+waveform holds 6428 time points at 15.000 ns, the first clock edge after
+enable, against 20 in the run at the nominal threshold, and
+`doc/failures.rst` keeps what is known of it. The plan's budget of 500 CPU
+minutes with no simulation over 30 CPU minutes is missed, and CI runs
+longer than the 100 minutes that its cost allows.
 
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
