@@ -258,6 +258,12 @@ enable, against 20 in the run at the nominal threshold, and
 minutes with no simulation over 30 CPU minutes is missed, and CI runs
 longer than the 100 minutes that its cost allows.
 
+In the CI run signoff started the runs in the order of the rows, and the
+three trip samples, whose row came last, started after every other run and
+ran alone for the last 9 minutes of the rows. The detector and trip rows
+now come first among the project's own rows. No CI run has shown the
+effect yet.
+
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
 ## Running it
