@@ -713,9 +713,13 @@ One calibration run costs twice the others
    after enable, against 20 at the nominal threshold, and about a fifth more
    points over the whole run. A run of each deck to 14.99 ns
    (ngspice alone, on the CI run's decks) found cmp low and the same 11,300
-   iterations in both, so the comparator had decided before the edge. The
-   cause is not found. The run stays 30 minutes inside the bench's limit on
-   a loaded machine, but it makes CI longer than its budget.
+   iterations in both, so the comparator had decided before the edge. Run
+   on to 15.2 ns, the +20 mV deck took 240,216 iterations, so about 229,000
+   fell at the edge, and the logic's event nodes show no event between
+   10.04 and 15.02 ns. The analog solution stalls at the clock source's
+   corner at 15.000 ns, 22 ps before the logic sees the edge. The cause is
+   not found. The run ended after 74 minutes on the loaded machine,
+   inside the bench's 90, but it makes CI longer than its budget.
 
 DAC benches held the tail at the first core's voltage
    The tail voltages first written for the DAC benches came from the first
