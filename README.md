@@ -155,7 +155,14 @@ tuning crossings above, 10 mismatch samples a crossing). Full scale is
 2.889 mA at ff_hot, 2.617 at ss_bcs and 3.075 at ff_wcs, the carry step
 0.87 to 1.17 LSB, the step settles within 3.13 to 3.98 ns and the servo
 peaks at most 0.53 dB. The comparator offset and buffer crossings ran on
-the first core and have not been run again.
+the redrawn DAC too (`signoff sim crossings/klovco.toml offset buffer`
+on commit 8b18dcb, 10 mismatch samples a crossing). The offset's mean and
+3 sigma lie within -14.7 to +16.8 mV. The buffer gives 334.2 mV at ff_hot,
+363.6 mV at ss_bcs and 319.1 mV at ff_wcs. Its mismatch samples, which
+no row judges, span 299.0 to 336.5 mV at ff_hot, 345.0 to 371.4 mV at
+ss_bcs and 283.4 to 351.9 mV at ff_wcs, so 3 of the 30 fall under 300 mV.
+At the fast crossings the bench's own trim leaves the tank at 0.39 to
+0.47 V across the samples, near the window's floor.
 
 ### The drawn core
 
