@@ -33,18 +33,20 @@ xsensemirror servo sense vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * 16 times the sense pair's device: about 900 uA, which the line's master needs
 * 4 fingers of 8 um: each extracted finger costs every transient an evaluation
 xsink dacbias servo vss vss sg13_lv_nmos w=32u l=0.5u ng=4
-* 230 um / 0.2 um, 20 fingers: 900 uA near the units' density give the line about 10 mS, so bit 4's
-* charge settles in about 0.3 ns and the servo keeps its phase margin
+* 230 um / 0.2 um, 20 fingers: 900 uA near the units' density give the line about 10 mS at tt, so
+* it takes a bit's gate charge fast and the servo keeps its phase margin; at 144 um the servo
+* peaked 2.5 dB at ff_cold
 xdacmaster dacbias dacbias vdd vdd sg13_lv_pmos w=230u l=0.2u ng=20
 * 32 um / 4 um PMOS in inversion, 2 pF: holds the line while a bit's gates are pulled down from vdd
 xmasterdecap vdd dacbias vdd vdd sg13_lv_pmos w=32u l=4u ng=4
 
-* tail DAC, unit 24 um / 0.2 um in 2 fingers, 84 to 98 uA
+* tail DAC, unit 24 um / 0.2 um in 2 fingers, 84 to 99 uA
 * 90 uA: the real tank's parallel resistance needs 1.5 times the first cut's current for the same swing
 * 3.5 uA/um at ss_hot: the low density keeps Vsd 50 mV above Vdsat at the slow corners' tail voltage
 * 12 um fingers: the kit's model loses current on one finger wider than about 14 um, and each
 * extracted finger is one more device for every transient to evaluate
-* 0.2 um: shorter cuts Vdsat and gate charge, 0.18 um took the carry step to 0.55 LSB in mismatch
+* 0.2 um: shorter cuts Vdsat and gate charge, 0.18 um took the carry step to 0.55 LSB in a
+* schematic mismatch sample
 xunit0 tail gate0 vdd vdd sg13_lv_pmos w=24u l=0.2u ng=2
 xunit1 tail gate1 vdd vdd sg13_lv_pmos w=48u l=0.2u ng=4
 xunit2 tail gate2 vdd vdd sg13_lv_pmos w=96u l=0.2u ng=8
@@ -90,7 +92,7 @@ xoff2 gate2 offgate2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * DAC gate switches, bit 3
 * NMOS pass device twice the PMOS: near the line's 0.49 V at the slow corners the PMOS barely conducts
-* 2 um pull-up: 280 fF of unit gates off within 2 ns after the delay
+* 2 um pull-up: 8 units' gates off within 2 ns after the delay
 xinvp3 tailb3 tail3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinvn3 tailb3 tail3 vss vss sg13_lv_nmos w=0.4u l=0.13u
 xdelayp3 offgate3 tailb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u

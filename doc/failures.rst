@@ -643,6 +643,22 @@ Tail headroom short at ss_hot
    bit 3's gates took 4 ns to reach it and dac_step_settle read 7.1 ns on
    the schematic.
 
+DAC row's end dummy drawn as a diode
+   With two fingers a unit the DAC row holds an even 62 unit fingers, so
+   the strip after the last unit is vdd, not tail. The layout script still
+   gave every strip past the units tail, so the end dummy ran from vdd to
+   tail with its gate on tail, a diode-connected PMOS that LVS found as a
+   45th device on the tail net. The strips past the units now take the
+   last unit strip's net, so each end dummy shorts itself.
+
+Fewer pass-device fingers broke the tail risers
+   Drawing bits 3 and 4's pass devices in half as many fingers, to cut the
+   extracted device count further, moved the DAC gate risers. The tail
+   risers, placed between the gate risers, then missed the pair's source
+   strips, and LVS found the pair's sources and well apart from the tail.
+   The pass devices keep their fingers, and only the sink, decap, line
+   master and units were drawn with fewer.
+
 Step bench read its final value high
    The step bench took each step's final current from the difference of the
    integrated current at the last time points before the ends of its 2 ns
