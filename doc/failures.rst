@@ -650,14 +650,10 @@ DAC row's end dummy drawn as a diode
    tail with its gate on tail, a diode-connected PMOS that LVS found as a
    45th device on the tail net. The strips past the units now take the
    last unit strip's net, so each end dummy shorts itself.
-
-Fewer pass-device fingers broke the tail risers
-   Drawing bits 3 and 4's pass devices in half as many fingers, to cut the
-   extracted device count further, moved the DAC gate risers. The tail
-   risers, placed between the gate risers, then missed the pair's source
-   strips, and LVS found the pair's sources and well apart from the tail.
-   The pass devices keep their fingers, and only the sink, decap, line
-   master and units were drawn with fewer.
+   The first try of the two-finger row also drew bits 3 and 4's pass
+   devices in half as many fingers. They were put back while the LVS
+   failure above was still unexplained, and fewer pass fingers have not
+   been tried again since.
 
 Step bench read its final value high
    The step bench took each step's final current from the difference of the
