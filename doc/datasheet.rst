@@ -7,8 +7,11 @@ their far ends. Inversion-mode PMOS varactors tune it with vctrl, and a
 3-bit band bank moves the whole curve in steps of 70 to 90 MHz. After you
 raise en, a state machine searches the 5-bit tail current DAC for the least
 code whose swing a peak detector and a StrongARM comparator find above a
-threshold, and adds one code. Every die then oscillates with a differential
-peak swing between 0.4 and 0.8 V. A two-stage buffer drives the outputs.
+threshold, and adds one code. Every die leaves calibration with a
+differential peak swing between 0.4 and 0.8 V at the band and vctrl that it
+was calibrated at. The code then holds, and the swing rises as vctrl moves
+away from about 0.6 V. With the code held, it can rise above 0.8 V near
+vctrl 0.2 V at every corner. A two-stage buffer drives the outputs.
 
 You get the blocks as SPICE subcircuits in ``cells/``, the calibration logic
 as synthesisable SystemVerilog in ``rtl/klovco_cal.sv``, the drawn core in
@@ -88,8 +91,9 @@ Calibration
 -----------
 
 Hold rst_n low until the supply, iref, clk and the biases are up, and set
-the band and vctrl. Reset leaves the tail code at 0, so the oscillator is
-off. Release rst_n, then raise en. The logic synchronises en and starts the
+the band and vctrl. Every calibration in the results below ran at
+vctrl 0.6 V. Reset leaves the tail code at 0, so the oscillator is off.
+Release rst_n, then raise en. The logic synchronises en and starts the
 search at code 16, which it holds six cycles so the tank can start. Each
 later bit takes three cycles: the code changes, the tank and detector settle
 for two, and the comparator's answer is read. A bit whose code clears the
@@ -116,10 +120,12 @@ edge after en, 225 ns after en in the calibration bench.
      - 23
 
 fail rises with done when code 31 does not clear the threshold, or when
-every trial clears down to code 1, so the final code is 31 or 2. Once done
-is high the code, done and fail hold until the next rising en or reset. A
-falling en during a search does not stop it. The search keeps to the band
-that you set, since band selection inside the search is not built yet.
+every trial clears down to code 1, so the final code is 31 or 2. When
+code 31 is the least code that clears, the final code is 31 with no margin
+code, and fail stays low. Once done is high the code, done and fail hold
+until the next rising en or reset. A falling en during a search does not
+stop it. The search keeps to the band that you set, since band selection
+inside the search is not built yet.
 
 A comparator offset of up to 20 mV at vthr moves the calibrated swing by
 about 55 mV, by the model bench's swing per volt of vthr below. The results
@@ -283,9 +289,10 @@ Model
 The model in ``model/klovco_model.sv`` stands in for the core, its lines and
 its loads in your chip's simulations. It takes vctrl and vdd as reals in
 volts, band and tail_code as logic, and gives the frequency in hertz and the
-differential peak swing in volts. Give it one corner's parameters with
-``+model_parameters=model/parameters/CORNER.txt`` or its task
-load_parameters. The files cover tt, ss_hot, ss_cold and ff_cold, and
+differential peak swing in volts. Its swing is the calibration band's at
+vctrl 0.6 V, and it follows neither vctrl nor band. Give it one corner's
+parameters with ``+model_parameters=model/parameters/CORNER.txt`` or its
+task load_parameters. The files cover tt, ss_hot, ss_cold and ff_cold, and
 ``make model-parameters`` makes them again from the model bench.
 
 The frequency solves the shorted line's resonance,

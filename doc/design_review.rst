@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below is a failing case that the review showed, with its fix and
 the bench or run that covers it. A second reading of the plan added the cases
-S1 and S2, a review of the first cut added A1 to A6, and a review of the
-drawn core and the model added B1 to B9. Serious findings come first within
-each review. No limit was eased for any of them. The band selection error
-budget at the end is written from runs of the redesigned core.
+S1 and S2, a review of the first cut added A1 to A6, a review of the drawn
+core and the model added B1 to B9, and a check of the datasheet against the
+circuit added B10. Serious findings come first within each review. No limit
+was eased for any of them. The band selection error budget at the end is
+written from runs of the redesigned core.
 
 Findings
 --------
@@ -303,6 +304,13 @@ Findings
      - DAC step bench (row dac_step_settle, 3.0 to 4.1 ns), the servo's
        peaking (row dac_servo_peaking), rows typical_swing_after_done and
        swing_after_done
+   * - B10
+     - The datasheet kept the swing in the window after calibration. With
+       the code held it exceeds 0.8 V near vctrl 0.2 V, and the model's
+       swing ignores vctrl and band.
+     - minor
+     - Stated in the datasheet.
+     - datasheet text only
 
 Band selection error budget
 ---------------------------

@@ -378,6 +378,12 @@ benches include it.
 | Calibration logic | `rtl/klovco_cal.sv` | synchroniser, SAR state machine, margin code, fail flag |
 | Logic drive | `cells/klovco_logic.spice` | the logic in ngspice through d_cosim with Icarus, and kit inverters to the tail switches |
 
+The logic drive names its Icarus image `$ROOT/build/klovco_cal.vvp`, which
+ngspice takes as written. Replace `$ROOT` in `cells/klovco_logic.spice` with
+the path of your checkout after `make logic` builds the image. ngspice also
+lowers the case of that path, so where your path has capitals, link the
+image from a path in lower case, as the benches do in their run folders.
+
 The line is the one ideal element of the IP. It stands for a coplanar line
 outside the drawn core, and its ladder's cut-off lies above 300 GHz, so it
 follows a real line well past the third harmonic. Everything else is kit
