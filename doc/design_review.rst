@@ -101,7 +101,9 @@ Findings
        fresh-clone CI run that the README names took 108 minutes on 8
        cores, past the plan's 75 minutes and 500 CPU minutes. The
        calibration and tuning benches hold it there, and one calibration
-       run costs twice the others for a cause not yet found.
+       run costs twice the others for a cause not yet found. The CI run of
+       9b58f14, on the same netlists, took 53 minutes, with each bench at
+       about half its CPU time.
      - the timings in the README
    * - R10
      - The plan stated a tank Q of 8 against Rp omega C0 of 6.

@@ -731,7 +731,9 @@ One calibration run costs twice the others
    10.04 and 15.02 ns. The analog solution stalls at the clock source's
    corner at 15.000 ns, 22 ps before the logic sees the edge. The cause is
    not found. The run ended after 74 minutes on the loaded machine,
-   inside the bench's 90, but it makes CI longer than its budget.
+   inside the bench's 90, but it makes CI longer than its budget. In the
+   CI run of 9b58f14, where each bench took about half its CPU time, it
+   took 28.5 CPU minutes against 12.7 to 19.7 for the other eight.
 
 DAC benches held the tail at the first core's voltage
    The tail voltages first written for the DAC benches came from the first

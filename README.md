@@ -43,8 +43,10 @@ rebalanced band bank, and a tail DAC of wide units on a servoed gate line).
 It passed in 108 minutes. `signoff run` ended SIGNOFF PASS on both
 configurations, with all 25 rows of `signoff/klovco.toml` and the 4 of
 `signoff/vco_core.toml` met and all four planted faults caught, and pytest
-passed its 175 cases. Band selection inside the calibration search is not
-built and stays open in `signoff/pending`.
+passed its 175 cases. The fresh-clone `.ci/run` of 9b58f14, whose circuits
+and bench settings are those of 671a915, passed too and gave every row of
+both configurations the same figure. Band selection inside the calibration
+search is not built and stays open in `signoff/pending`.
 
 | Row | Limit | Result | Corner of the worst | Status |
 |---|---|---|---|---|
@@ -248,28 +250,38 @@ drawn tail DAC, passed in 101 minutes (6061 s) on 8 cores. The CI run of
 671a915 passed in 108 minutes (6484 s), of which `signoff run
 signoff/klovco.toml` took 97 minutes for its rows and 9 for its faults.
 Two to three diagnostic simulations shared the machine for about its last
-half hour. Its benches printed these CPU minutes:
+half hour. The CI run of 9b58f14 passed in 53 minutes (3154 s), of which
+the rows took 47 minutes and the faults 4, with nothing else on the
+machine. Each bench took about half the CPU time that it took in the run of
+671a915, on the same netlists and settings, so the difference lies in the
+machine or its tools, which were not compared. The benches printed these
+CPU minutes:
 
-| Bench | CI run of 167ae98, first drawn DAC | CI run of 671a915, redrawn DAC |
-|---|---|---|
-| calibration, 9 runs | 29.7 to 47.7 a run in the 8 that finished, to 290 ns after enable | 318, 25.2 to 44.7 a run to 265 ns, and 62.9 at tt +20 mV |
-| tuning, 4 corners | 211, 46.7 to 57.3 a corner | 217, 46.3 to 58.8 a corner |
-| model, 4 corners | 85, 17.5 to 23.9 a corner | 84, 18.4 to 23.1 a corner |
-| buffer, 2 corners | 24 | 25 |
-| noise | 20 | 10 |
+| Bench | CI run of 167ae98, first drawn DAC | CI run of 671a915, redrawn DAC | CI run of 9b58f14, same circuit |
+|---|---|---|---|
+| calibration, 9 runs | 29.7 to 47.7 a run in the 8 that finished, to 290 ns after enable | 318, 25.2 to 44.7 a run to 265 ns, and 62.9 at tt +20 mV | 148, 12.7 to 19.7 a run, and 28.5 at tt +20 mV |
+| tuning, 4 corners | 211, 46.7 to 57.3 a corner | 217, 46.3 to 58.8 a corner | 103, 22.1 to 27.1 a corner |
+| model, 4 corners | 85, 17.5 to 23.9 a corner | 84, 18.4 to 23.1 a corner | 41, 9.2 to 11.7 a corner |
+| buffer, 2 corners | 24 | 25 | 11 |
+| noise | 20 | 10 | 5 |
 
 The calibration run at tt with the +20 mV shift costs twice the others. Its
 waveform holds 6428 time points at 15.000 ns, the first clock edge after
 enable, against 20 in the run at the nominal threshold, and
-`doc/failures.rst` keeps what is known of it. The plan's budget of 500 CPU
-minutes with no simulation over 30 CPU minutes is missed, and CI runs
-longer than the 100 minutes that its cost allows.
+`doc/failures.rst` keeps what is known of it. On the machine of the run of
+671a915 the plan's budget of 500 CPU minutes with no simulation over 30 CPU
+minutes is missed, and CI runs longer than the 100 minutes that its cost
+allows. In the run of 9b58f14 the benches that print their CPU time took
+337 CPU minutes, three trip samples and the band-bit fault's model runs
+included, and no simulation took over 30. The detector and offset decks,
+which signoff runs itself, print none.
 
 In the CI run signoff started the runs in the order of the rows, and the
 three trip samples, whose row came last, started after every other run and
 ran alone for the last 9 minutes of the rows. The detector and trip rows
-now come first among the project's own rows. No CI run has shown the
-effect yet.
+now come first among the project's own rows. In the CI run of 9b58f14 the
+trip samples still ended last, 3 to 4 minutes after the last calibration
+run.
 
 The items that stay open are listed in `signoff/pending`, which CI prints.
 
