@@ -76,7 +76,7 @@ CALIBRATION_WAVES := $(DATASHEET_CALIBRATION)/spec/calibration/tt_thr_offset_0.0
 # Run one corner at a time, whose bench runs two simulations at once
 # Go on past a missed row, since parameter_drift misses until the files are rewritten;
 # collect_parameters.py refuses a corner whose bench left no whole parameter file
-model-parameters:
+model-parameters: layout
 	-signoff sim signoff/klovco.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 1 --out $(MODEL_FITS)
 	$(PYTHON) model/collect_parameters.py $(MODEL_FITS) $(MODEL_PARAMETERS)
 
@@ -95,7 +95,7 @@ datasheet-plots: $(RECORDS)/summary.txt $(CALIBRATION_WAVES)
 	$(PYTHON) doc/plots.py $(RECORDS) $(MODEL_FITS) $(CALIBRATION_WAVES) $(DATASHEET_DOC)
 
 $(CALIBRATION_WAVES):
-	$(MAKE) logic
+	$(MAKE) logic layout
 	signoff sim signoff/klovco.toml calibration --corner tt --at thr_offset=0 --out $(DATASHEET_CALIBRATION)
 	test -f $@
 
@@ -111,7 +111,7 @@ test-python:
 test: test-python
 
 # Run the whole circuit's calibration at the typical corner
-typical: logic
+typical: logic layout
 	signoff sim signoff/klovco.toml calibration --corner tt --at thr_offset=0
 
 # Sign off every configuration, then show what stays open

@@ -678,6 +678,14 @@ Calibration band at ss_hot left too little margin
    the four corners on commit 27ce531). The band table now gives band 3 at
    ss_hot and band 2 at ff_cold, the bands that cover with the most margin.
 
+make typical stopped in a fresh clone
+   The target built the logic image but did not draw the core, so in a
+   checkout without build/layout/vco_core.gds the calibration bench, which
+   runs the core's extraction, gave no value and make stopped. CI draws the
+   core before signoff, so its runs did not show it. make typical, make
+   model-parameters and the datasheet's calibration run now draw the core
+   first.
+
 Budgets the redesign still misses
 ---------------------------------
 

@@ -298,8 +298,8 @@ calibration:
 
     make typical
 
-It runs `signoff sim` on the calibration bench at tt with the nominal
-threshold and prints the swing, the code, the settling time and the power.
+It builds the logic image and draws the core, then runs `signoff sim` on
+the calibration bench at tt with the nominal threshold, and prints the swing, the code, the settling time and the power.
 The bench takes each corner's band from `model/bands.txt`, by the corner's
 name, as the model, noise, trip and logic benches do.
 
