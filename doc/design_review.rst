@@ -312,7 +312,7 @@ Findings
        swing ignores vctrl and band.
      - minor
      - Stated in the datasheet.
-     - datasheet text only
+     - README's fixed-vctrl holds, outside CI
 
 Band selection error budget
 ---------------------------

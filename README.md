@@ -127,6 +127,24 @@ every corner now has.
 
 At the nominal threshold the tt run ends at code 17 with 0.652 V.
 
+With the final code held, the swing follows vctrl. The table gives the
+swing at each corner's final codes in its covering band, from 30 ns holds at
+a fixed vctrl. They are the tuning decks of the CI run of 21e2574 with the
+tail code and vctrl changed, run with ngspice outside the project's benches,
+and no row judges them. Of these settings the swing is least at 0.6 V, and
+at the higher final code it passes 0.8 V at 0.2 V at every corner.
+
+| Corner | Band | Final code | Swing in V at vctrl 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 16 | 0.763 | 0.660 | 0.596 | 0.635 | 0.676 |
+| tt | 3 | 18 | 0.841 | 0.755 | 0.701 | 0.724 | 0.764 |
+| ss_hot | 3 | 20 | 0.812 | 0.701 | 0.614 | 0.653 | 0.706 |
+| ss_hot | 3 | 22 | 0.877 | 0.782 | 0.713 | 0.732 | 0.780 |
+| ss_cold | 3 | 16 | 0.772 | 0.662 | 0.568 | 0.588 | 0.638 |
+| ss_cold | 3 | 18 | 0.845 | 0.751 | 0.676 | 0.681 | 0.726 |
+| ff_cold | 2 | 14 | 0.737 | 0.647 | 0.607 | 0.646 | 0.679 |
+| ff_cold | 2 | 16 | 0.822 | 0.748 | 0.714 | 0.738 | 0.771 |
+
 `make survey` compares the extraction's small-signal resonance with the
 schematic's, band by band, at any corner of both configurations.
 
@@ -299,7 +317,8 @@ calibration:
     make typical
 
 It builds the logic image and draws the core, then runs `signoff sim` on
-the calibration bench at tt with the nominal threshold, and prints the swing, the code, the settling time and the power.
+the calibration bench at tt with the nominal threshold, and prints the
+swing, the code, the settling time and the power.
 The bench takes each corner's band from `model/bands.txt`, by the corner's
 name, as the model, noise, trip and logic benches do.
 
